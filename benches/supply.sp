@@ -1,0 +1,53 @@
+supply: idle supply current of the channel with the trim clock stopped
+.option method=gear reltol=1e-4
+.include circuits/mpd_core.sp
+.include circuits/mpd_channel.sp
+
+* SUPPLIES
+* The bench logic has its own supply so that it stays out of the channel's current.
+* Both supplies ramp together over 10 us so that no pin sits above the rail.
+vsup vdd 0 pwl(0 0 10u {vdd})
+vlogic vdd_logic 0 pwl(0 0 10u {vdd})
+
+* PHOTODIODE
+* Idle current is taken at zero photocurrent, so only the dark current flows.
+ipd pd 0 pwl(0 0 100u 0)
+idk pd 0 {idark}
+cpd pd 0 3p
+rsh pd 0 1g
+
+* REFERENCE AND BIAS
+vref vref_src 0 {vref}
+rref vref_src vref_in 100
+iib vdd ibias {ibias}
+
+* CLOCK STOPPED, CLK LOW
+xclk clk vdd_logic vdd_logic 0 sg13g2_inv_1
+
+* TRIM PINS, TRIM_EN LOW AND CODE 100000
+xbe trim_en 0 vdd_logic 0 sg13g2_buf_1
+xb5 code5 vdd_logic vdd_logic 0 sg13g2_buf_1
+xb4 code4 0 vdd_logic 0 sg13g2_buf_1
+xb3 code3 0 vdd_logic 0 sg13g2_buf_1
+xb2 code2 0 vdd_logic 0 sg13g2_buf_1
+xb1 code1 0 vdd_logic 0 sg13g2_buf_1
+xb0 code0 0 vdd_logic 0 sg13g2_buf_1
+
+* CHANNEL AND ADC LOAD
+xchan vdd 0 pd vref_in ibias out clk trim_en code5 code4 code3 code2 code1 code0 cmp mpd_channel
+cadc out 0 2p
+
+.control
+save i(vsup) out
+tran 20n 100u 0 100n
+
+* Current after the ramp settles, averaged over the last 20 us
+let idd_avg = -1
+meas tran idd_avg avg i(vsup) from=80u to=100u
+if idd_avg < 0
+  let idd_ma = -idd_avg * 1e3
+  echo "idd_ma = $&idd_ma"
+end
+meas tran out_end find v(out) at=100u
+.endc
+.end

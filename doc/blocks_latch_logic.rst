@@ -1,0 +1,157 @@
+StrongARM latch and trim logic
+==============================
+
+The latch (mpd_latch) reads the open-loop op-amp output against mid-rail
+during trim, and the trim logic (mpd_trim_sar) turns its decisions into the
+six-bit DAC code. Every figure below comes from the schematic, with
+`signoff sim` on the named testbench at the named corner. The corners are tt
+(1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
+85 C, bcs passives).
+
+Latch (mpd_latch)
+-----------------
+
+The latch is a StrongARM stage with an NMOS input pair of long L and an SR
+latch of two kit NAND gates. It evaluates while clk is high and resets while
+clk is low. When inp is above inn, out_p falls first and sets q to 1. During
+reset both out_p and out_n are precharged high, so the NAND pair holds q until
+the next evaluation. A kit buffer sits between each StrongARM output and its
+NAND input, because a NAND input loaded the outputs unequally with the state
+that q held (doc/failures/latch_sr_load_hysteresis.rst).
+
+With clk held at either level there is no path from vdd to vss. In reset the
+tail switch is off, and after a decision each side has one device of its
+inverter pair off.
+
+=========== ============= ==================================================
+Device      W / L (um)    Reason
+=========== ============= ==================================================
+xm1, xm2    4 / 2         long L for matching; larger area raised the kick
+                          from the tail (doc/failures/latch_kickback_offset.rst)
+xm0         2 / 0.5       tail switch
+xm3, xm4    1 / 0.5       cross-coupled NMOS, L above minimum for matching
+xm5, xm6    1 / 0.5       cross-coupled PMOS
+xm7 to xm10 0.5 / 0.13    precharge of the outputs and of the pair's drains
+xbp, xbn    sg13g2_buf_1  isolate the StrongARM outputs from the SR latch
+xs, xr      sg13g2_nand2_1 SR output latch
+=========== ============= ==================================================
+
+The testbench benches/blk_latch.sp clocks the latch from a 10 kHz pulse
+source with 5 ns edges through a kit inverter. The op-amp output is taken as
+50 kOhm open loop with the ADC's 2 pF, and mid-rail as the Thevenin view of
+mpd_midrail (100 kOhm, 4 pF). Seven evaluations step inp by -10, +10, -10,
++1, -1, +1 and -1 mV about mid-rail. A bisection of 12 single evaluations
+then finds the input offset, and two more evaluations are taken 1 mV either
+side of it. The idle current is read from a transient with the clock stopped
+in each phase.
+
+=================================== ======== ======== ======== ============
+Figure (blk_latch)                  tt       slow     fast     tt, 2 samples
+=================================== ======== ======== ======== ============
+decision at +10 / -10 mV            1 / 0    1 / 0    1 / 0    1 / 0, 1 / 0
+decision at +1 / -1 mV              0 / 0    0 / 0    0 / 0    0 / 0, 1 / 0
+decision at trip point +1 / -1 mV   1 / 0    1 / 0    1 / 0    1 / 0, 1 / 0
+delay at +10 / -10 mV (ns)          1.1/1.1  1.5/1.6  0.9/0.9  1.2/1.0, 1.0/1.1
+offset_mv                           2.46     1.88     3.09     8.36, 0.09
+kickback_mv (common mode)           13.9     8.7      19.5     13.9, 14.0
+kickback_diff_mv                    7.0      4.7      9.4      6.9, 7.1
+idle current, evaluate (nA)         1.00     0.05     45.0     0.95, 1.03
+idle current, reset (nA)            0.78     0.02     40.7     0.86, 0.72
+=================================== ======== ======== ======== ============
+
+The offset without mismatch (2 to 3 mV) is a dynamic offset. The kick from
+the tail lands on 2 pF at inp and on 4 pF at inn, so inp dips further at the
+moment of decision. This is why the fixed +1 mV input reads 0 at every
+corner. It is a fixed shift of the trip point, and the decisions 1 mV either
+side of the measured trip point are correct in every run. Ten samples at tt
+with matched 10 kOhm and 2 pF sources gave an offset spread of 3.3 mV rms for
+this pair. In trim the latch offset is divided by the op-amp's open-loop gain
+of at least 70 dB, so even 10 mV stays near 3 uV at the op-amp input.
+
+Trim logic (mpd_trim_sar)
+-------------------------
+
+rtl/mpd_trim_sar.sv is a state machine with the states IDLE, SETTLE, VOTE and
+FINISHED, clocked on the rising edge of clk with an asynchronous active-low
+reset.
+
+========== ====== ===================================================
+Port       Dir    Function
+========== ====== ===================================================
+clk        in     trim clock, 10 kHz, rising edge
+rst_n      in     asynchronous reset, active low
+start      in     begins a search when sampled high in IDLE or FINISHED
+cmp        in     latch q, 1 while the op-amp output is above mid-rail
+fuse_load  in     loads fuse_code, over everything but reset
+fuse_code  in     6-bit code from the fuses
+code       out    6-bit DAC code, offset binary
+done       out    high once a search has finished
+trim_en    out    high during a search, switches the channel into trim
+========== ====== ===================================================
+
+Reset sets code to 100000 with done and trim_en low. A start sampled high
+sets trim_en, clears done and sets code to 100000 as the trial of bit 5. Each
+bit then takes four edges:
+
+#. the trial edge, where the bit is set to 1 (for bit 5 it is the start edge);
+#. a settle edge, where cmp is ignored;
+#. three vote edges, where cmp is sampled.
+
+On the third vote the bit is kept when at most one vote was 1, and cleared
+when two or three were 1, because cmp = 1 means the code is too high. The same
+edge sets the next bit as its trial. After bit 0 the logic enters FINISHED
+with done high and trim_en low, and code holds. A search takes 24 edges from
+the start edge, 2.4 ms at 10 kHz. A start still high in FINISHED begins a new
+search, so start must be a pulse shorter than the search.
+
+fuse_load takes priority over the search. trim_en is gated by fuse_load, so
+it falls as soon as the pin rises, and on the next edge code takes fuse_code,
+the state returns to IDLE and done goes low. done is cleared because code no
+longer holds a search result. start is ignored while fuse_load is high, and a
+search needs a new start after fuse_load falls.
+
+The Icarus testbench tests/test_trim_sar.sv checks the reset values and that
+no output is x or z, nine searches against a comparator cmp = (code > target)
+for targets 0, 63, 36, 1, 31, 32, 21, 42 and 36 (the last three with one
+wrong vote out of each three, in first, second and third place), the length
+of a search, a fuse load after bits 5 to 3 and after a finished search, start
+under fuse_load, and a reset in mid-search. `make test-rtl` runs it and fails
+unless it exits cleanly and prints zero failed. The last run printed
+``324 passed, 0 failed``.
+
+Logic in ngspice
+----------------
+
+`make rtl` compiles the module alone into build/rtl/mpd_trim_sar.vvp. A deck
+loads it with the d_cosim model through Icarus::
+
+    .model trim_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mpd_trim_sar.vvp"]
+    asar [ck_d rst_d start_d cmp_d load_d f5_d f4_d f3_d f2_d f1_d f0_d]
+    + [c5_d c4_d c3_d c2_d c1_d c0_d done_d trim_d] trim_sar
+
+The ports follow the module's order, inputs first, with each vector MSB
+first. $ROOT is the project's root, set by the sign-off command. A path
+relative to the project root does not work, because ngspice runs in its own
+run folder. Inputs reach the logic through adc_bridge at vdd/2, and outputs
+leave through dac_bridge into kit buffers (sg13g2_buf_1), never straight to an
+analog pin.
+
+benches/blk_sar_cosim.sp runs a whole search in transient. The 10 kHz pulse
+source drives the logic clock through one kit inverter and the latch clock
+through a second one, so the latch evaluates while the logic clock is low and
+its q is settled half a period before the vote edge. The six code buffers
+drive an R-2R ladder of rppd units (100 kOhm, 2R as two units) from the
+buffers' supply, loaded with 2 pF of cap_cmim. The latch compares the ladder
+with a target of vdd x 36.5 / 64 fed through 1 kOhm and 2 pF.
+
+=========================== ====== ====== ======
+Figure (blk_sar_cosim)      tt     slow   fast
+=========================== ====== ====== ======
+code                        36     36     36
+code_expected               36     36     36
+done                        1      1      1
+trim_en after the search    0      0      0
+search_ms                   2.4    2.4    2.4
+=========================== ====== ====== ======
+
+A run of 2.8 ms takes about 30 s of one core.

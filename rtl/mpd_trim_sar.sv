@@ -1,0 +1,99 @@
+// Successive-approximation offset trim with a majority of three latch votes on each bit.
+
+`timescale 1ns / 1ps
+
+module mpd_trim_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,        // 1 while the op-amp output is above mid-rail
+    input  logic       fuse_load,
+    input  logic [5:0] fuse_code,
+    output logic [5:0] code,
+    output logic       done,
+    output logic       trim_en
+);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SETTLE,
+        VOTE,
+        FINISHED
+    } state_t;
+
+    localparam logic [5:0] MID_CODE = 6'b100000;
+
+    state_t     state;
+    logic [2:0] bit_index;
+    logic [1:0] vote_count;
+    logic [1:0] high_votes;
+    logic       searching;
+    logic       majority_high;
+
+    // A third vote completes the majority when two of three are high.
+    assign majority_high = (high_votes + {1'b0, cmp}) >= 2'd2;
+
+    // fuse_load opens the trim loop before the next edge, so the analog
+    // switches leave trim as soon as the pin rises.
+    assign trim_en = searching & ~fuse_load;
+
+    // SEARCH
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state      <= IDLE;
+            code       <= MID_CODE;
+            bit_index  <= 3'd5;
+            vote_count <= 2'd0;
+            high_votes <= 2'd0;
+            searching  <= 1'b0;
+            done       <= 1'b0;
+        end else if (fuse_load) begin
+            state      <= IDLE;
+            code       <= fuse_code;
+            bit_index  <= 3'd5;
+            vote_count <= 2'd0;
+            high_votes <= 2'd0;
+            searching  <= 1'b0;
+            done       <= 1'b0;
+        end else begin
+            case (state)
+                IDLE, FINISHED: begin
+                    if (start) begin
+                        state      <= SETTLE;
+                        code       <= MID_CODE;
+                        bit_index  <= 3'd5;
+                        searching  <= 1'b1;
+                        done       <= 1'b0;
+                    end
+                end
+
+                SETTLE: begin
+                    state      <= VOTE;
+                    vote_count <= 2'd0;
+                    high_votes <= 2'd0;
+                end
+
+                VOTE: begin
+                    if (vote_count != 2'd2) begin
+                        vote_count <= vote_count + 2'd1;
+                        high_votes <= high_votes + {1'b0, cmp};
+                    end else begin
+                        code[bit_index] <= ~majority_high;
+                        if (bit_index != 3'd0) begin
+                            code[bit_index - 3'd1] <= 1'b1;
+                            bit_index <= bit_index - 3'd1;
+                            state     <= SETTLE;
+                        end else begin
+                            state     <= FINISHED;
+                            searching <= 1'b0;
+                            done      <= 1'b1;
+                        end
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

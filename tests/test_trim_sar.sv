@@ -1,0 +1,219 @@
+// Self-checking Icarus testbench of the trim search, its reset and its fuse load.
+
+`timescale 1us / 1ns
+
+module test_trim_sar;
+
+    localparam int PERIOD = 100;          // 10 kHz trim clock
+    localparam int EDGES_PER_BIT = 4;     // trial and settle, then three votes
+
+    logic       clk = 1'b0;
+    logic       rst_n;
+    logic       start = 1'b0;
+    logic       fuse_load = 1'b0;
+    logic [5:0] fuse_code = 6'd0;
+    logic [5:0] code;
+    logic       done;
+    logic       trim_en;
+
+    // BEHAVIOURAL COMPARATOR
+    // A code above the target leaves the op-amp output above mid-rail.
+    logic [5:0] target = 6'd0;
+    logic       flip = 1'b0;              // inverts one vote to exercise the majority
+    logic       cmp;
+    assign cmp = (code > target) ^ flip;
+
+    int passed = 0;
+    int failed = 0;
+
+    mpd_trim_sar dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .cmp       (cmp),
+        .fuse_load (fuse_load),
+        .fuse_code (fuse_code),
+        .code      (code),
+        .done      (done),
+        .trim_en   (trim_en)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    task automatic check(input bit condition, input string name);
+        if (condition) begin
+            passed++;
+        end else begin
+            failed++;
+            $display("MISS %s: code=%b done=%b trim_en=%b at %0d us", name, code, done, trim_en, $time);
+        end
+    endtask
+
+    // Every output bit is compared with 0 and 1 in turn, because the
+    // $isunknown of a concatenation gave 1 on known values in Icarus 13.
+    task automatic outputs_known(input string name);
+        logic [7:0] outputs;
+        bit known;
+        outputs = {code, done, trim_en};
+        known = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) known = 1'b0;
+        end
+        check(known, {name, " outputs known"});
+    endtask
+
+    // Stimulus changes on the falling edge, half a period from the
+    // sampling edge.
+    task automatic next_fall();
+        @(negedge clk);
+    endtask
+
+    task automatic apply_reset();
+        next_fall();
+        rst_n = 1'b0;
+        #1;
+        rst_n = 1'b1;
+    endtask
+
+    task automatic begin_search();
+        next_fall();
+        start = 1'b1;
+        @(posedge clk);
+        next_fall();
+        start = 1'b0;
+    endtask
+
+    // One bit: the trial edge has passed, so one settle edge and three
+    // vote edges follow. wrong_vote picks the inverted vote (0 for none).
+    task automatic run_bit(input int bit_index, input int wrong_vote, input string name);
+        @(posedge clk);
+        for (int vote = 1; vote <= 3; vote++) begin
+            next_fall();
+            check(trim_en === 1'b1 && done === 1'b0, {name, " searching"});
+            flip = (vote == wrong_vote);
+            @(posedge clk);
+        end
+        next_fall();
+        flip = 1'b0;
+        check(code[bit_index] === target[bit_index], $sformatf("%s bit %0d", name, bit_index));
+    endtask
+
+    task automatic search_case(input logic [5:0] goal, input int wrong_vote);
+        string name;
+        name = $sformatf("target %0d wrong vote %0d", goal, wrong_vote);
+        target = goal;
+        apply_reset();
+        begin_search();
+        check(code === 6'b100000, {name, " first trial"});
+        for (int bit_index = 5; bit_index >= 0; bit_index--) begin
+            run_bit(bit_index, wrong_vote, name);
+        end
+        check(code === goal, {name, " final code"});
+        check(done === 1'b1, {name, " done"});
+        check(trim_en === 1'b0, {name, " trim_en low"});
+        repeat (3) @(posedge clk);
+        next_fall();
+        check(code === goal && done === 1'b1 && trim_en === 1'b0, {name, " holds"});
+    endtask
+
+    // SEQUENCE
+    initial begin
+        // RESET
+        #1;
+        rst_n = 1'b0;
+        #2;
+        check(code === 6'b100000, "reset code");
+        check(done === 1'b0, "reset done");
+        check(trim_en === 1'b0, "reset trim_en");
+        outputs_known("reset");
+        rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        next_fall();
+        check(code === 6'b100000 && done === 1'b0 && trim_en === 1'b0, "idle after reset");
+        outputs_known("idle");
+
+        // SEARCHES
+        search_case(6'd0, 0);
+        search_case(6'd63, 0);
+        search_case(6'd36, 0);
+        search_case(6'd1, 0);
+        search_case(6'd31, 0);
+        search_case(6'd32, 0);
+        search_case(6'd21, 2);
+        search_case(6'd42, 1);
+        search_case(6'd36, 3);
+
+        // SEARCH TIME
+        target = 6'd36;
+        apply_reset();
+        begin_search();
+        repeat (6 * EDGES_PER_BIT - 1) @(posedge clk);
+        next_fall();
+        check(done === 1'b0 && trim_en === 1'b1, "still searching one edge before the end");
+        @(posedge clk);
+        next_fall();
+        check(done === 1'b1 && trim_en === 1'b0 && code === 6'd36, "done on the 24th edge");
+
+        // FUSE LOAD IN MID-SEARCH
+        target = 6'd36;
+        fuse_code = 6'b010101;
+        apply_reset();
+        begin_search();
+        for (int bit_index = 5; bit_index >= 3; bit_index--) begin
+            run_bit(bit_index, 0, "before fuse load");
+        end
+        check(trim_en === 1'b1, "searching before fuse load");
+        fuse_load = 1'b1;
+        #1;
+        check(trim_en === 1'b0, "fuse_load drops trim_en at once");
+        @(posedge clk);
+        next_fall();
+        check(code === 6'b010101, "fuse code loaded");
+        check(done === 1'b0 && trim_en === 1'b0, "search aborted");
+        start = 1'b1;
+        repeat (3) @(posedge clk);
+        next_fall();
+        check(code === 6'b010101 && trim_en === 1'b0 && done === 1'b0, "start ignored under fuse_load");
+        fuse_load = 1'b0;
+        start = 1'b0;
+        repeat (EDGES_PER_BIT * 4) @(posedge clk);
+        next_fall();
+        check(code === 6'b010101 && trim_en === 1'b0 && done === 1'b0, "fuse code holds, search not resumed");
+        outputs_known("after fuse load");
+
+        // FUSE LOAD AFTER A SEARCH
+        fuse_code = 6'b110011;
+        search_case(6'd12, 0);
+        fuse_load = 1'b1;
+        @(posedge clk);
+        next_fall();
+        fuse_load = 1'b0;
+        check(code === 6'b110011 && done === 1'b0 && trim_en === 1'b0, "fuse load after done");
+
+        // RESET IN MID-SEARCH
+        target = 6'd50;
+        apply_reset();
+        begin_search();
+        run_bit(5, 0, "before reset");
+        rst_n = 1'b0;
+        #1;
+        check(code === 6'b100000 && done === 1'b0 && trim_en === 1'b0, "asynchronous reset in mid-search");
+        outputs_known("reset in mid-search");
+        rst_n = 1'b1;
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) begin
+            $fatal(1, "trim logic testbench failed");
+        end
+        $finish;
+    end
+
+    // Bound the run by clock count so that a hung sequence fails.
+    initial begin
+        repeat (2000) @(posedge clk);
+        $display("MISS time-out");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $fatal(1, "trim logic testbench timed out");
+    end
+
+endmodule
