@@ -110,8 +110,10 @@ alter iprb ac=1
 ac dec 20 1 1g
 
 * LOOP GAIN
-* The current into the op-amp side is i_amp, flowing from sg_tg to sg through vprb,
-* and the rest of the unit injection flows into the feedback side.
+* Tian's two injections (Striving for small-signal stability, IEEE Circuits and
+* Devices Magazine, 2001) combine as T = (Tv Ti - 1) / (Tv + Ti + 2). Ti is the
+* ratio of the injected current flowing into the feedback side to the current
+* i_amp flowing through vprb into the op-amp side.
 let i_amp = -i(vprb)
 let current_ratio = (1 - i_amp) / i_amp
 let tv = ac1.voltage_ratio

@@ -11,7 +11,7 @@ vlogic vdd_logic 0 pwl(0 0 10u {vdd})
 
 * PHOTODIODE
 * Idle current is taken at zero photocurrent, so only the dark current flows.
-ipd pd 0 pwl(0 0 100u 0)
+ipd pd 0 dc 0
 idk pd 0 {idark}
 cpd pd 0 3p
 rsh pd 0 1g
@@ -41,13 +41,15 @@ cadc out 0 2p
 save i(vsup) out
 tran 20n 100u 0 100n
 
-* Current after the ramp settles, averaged over the last 20 us
-let idd_avg = -1
+* IDLE CURRENT
+* A sourcing supply reads negative, so the positive start value stays only
+* when the measure fails, and then nothing is printed.
+let idd_avg = 1
 meas tran idd_avg avg i(vsup) from=80u to=100u
 if idd_avg < 0
   let idd_ma = -idd_avg * 1e3
   echo "idd_ma = $&idd_ma"
 end
-meas tran out_end find v(out) at=100u
+meas tran out_end_v find v(out) at=100u
 .endc
 .end

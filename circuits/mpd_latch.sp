@@ -22,13 +22,13 @@ xm10 di_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ precharge
 * charge depends on the state that q holds, and that imbalance read as
 * more than 10 mV of offset in favour of the last decision.
 xbp set_n out_p vdd vss sg13g2_buf_1
-xbn reset_n out_n vdd vss sg13g2_buf_1
+xbn clear_n out_n vdd vss sg13g2_buf_1
 
 * SR OUTPUT LATCH
 * out_p falls first when inp is above inn, which sets q. Both
 * outputs sit high during reset, so the NAND pair holds q.
 xs q set_n qb vdd vss sg13g2_nand2_1
-xr qb reset_n q vdd vss sg13g2_nand2_1
+xr qb clear_n q vdd vss sg13g2_nand2_1
 
 * WIRE LOADS
 xw1 out_p vss cparasitic c=2f

@@ -64,8 +64,8 @@ the tail lands on 2 pF at inp and on 4 pF at inn, so inp dips further at the
 moment of decision. This is why the fixed +1 mV input reads 0 at every
 corner. It is a fixed shift of the trip point, and the decisions 1 mV either
 side of the measured trip point are correct in every run. Ten samples at tt
-with matched 10 kOhm and 2 pF sources gave an offset spread of 3.3 mV rms for
-this pair. In trim the latch offset is divided by the op-amp's open-loop gain
+(``--samples 10``) gave a mean offset of 2.6 mV with a sigma of 3.5 mV, and
+every sample decided correctly 1 mV either side of its own trip point. In trim the latch offset is divided by the op-amp's open-loop gain
 of at least 70 dB, so even 10 mV stays near 3 uV at the op-amp input.
 
 Trim logic (mpd_trim_sar)

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading it against the
+specification and the kit's model cards. Nothing was simulated in either
+review. The first review found R1 to R12, the second two cases about what the
+rows leave unjudged (S1, S2). The table keeps each failing case, its severity,
+the fix taken and the run that covers it. A fix that could not be completed
+in the first cut is stated as such, and its row is in signoff/pending.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - Input-pair headroom at 85 C and 1.08 V: with the loads sized for
+       -40 C, Vsd1 falls below 4Ut and the first stage loses its gain.
+     - serious
+     - Headroom derived at the four DC points (ss and ff, -40 and 85 C,
+       1.08 V) with the long-L loads and the L = 1 um pair. In this kit Vsd1
+       keeps 0.21 V or more above 4Ut + 10 mV at all four, so the pair is not
+       binding. What binds at ff and 85 C is the load cascode under the first
+       stage's output, which Vgs6 must clear (doc/design.rst).
+     - headroom bench at the four points, recorded in doc/design.rst
+   * - R2
+     - Trim residual at the fast corner: a truncating search plus
+       (VDD/2 - 0.2 V)/A0 exceeds 0.4 mV.
+     - serious
+     - Half-step cell in the DAC, on while trim_en is high, so the search
+       rounds. Offset read closed loop as V(sum) - V(vref). The open-loop
+       gain of 70 dB is not reached: the first cut gives about 62 to 66 dB
+       at out = 0.2 V, so the residual carries a positive shift of about
+       0.2 mV. offset_trimmed is met at all three corners with 0.38 mV at
+       worst, which is too little margin.
+     - offset_trimmed, channel_offset; opamp_gain (pending)
+   * - R3
+     - M6 at the edge of triode with the output at 0.2 V.
+     - serious
+     - M6 runs at gm/Id near 15 instead of 10. Its saturation voltage is
+       0.15 V at tt and 0.17 V at ff and 85 C, inside the 0.2 V it has, but
+       above the 0.12 V aimed for. Wider M6 lowers Vgs6 under the cascode's
+       need, so the two limits are traded (doc/design.rst).
+     - headroom bench (vdsat6_v), opamp_gain, nonlinearity
+   * - R4
+     - fuse_load during a search corrupts the code and leaves the loop open.
+     - serious
+     - fuse_load has priority: it aborts a search, drops trim_en at once and
+       loads fuse_code; start is ignored while it is high; reset gives code
+       100000 with trim_en and done low.
+     - tests/test_trim_sar.sv (make test-rtl); logic_bench (pending, needs
+       the model)
+   * - R5
+     - The input pair does not fit four fingers a device.
+     - serious
+     - M1 and M2 are 240 um / 1 um, 24 fingers of 10 um each. The layout
+       splits them into unit devices in a common centroid.
+     - input_noise; input_noise on the extracted core (pending)
+   * - R6
+     - Transmission-gate noise under-budgeted at 1 kOhm.
+     - minor
+     - NMOS half 5 um / 0.13 um: 310 Ohm at worst (ss, 1.08 V, 85 C).
+     - tgate_ron (project row)
+   * - R7
+     - Flicker under-budgeted.
+     - minor
+     - Budget of 170 nV/rtHz at 1 kHz taken; loads of 180 um2 each.
+     - input_noise
+   * - R8
+     - Untrimmed offset sigma 0.6 to 0.9 mV, not 0.5 mV.
+     - minor
+     - Corrected figures used. The schematic gives a sigma of 0.32 mV over
+       30 samples, with a systematic part near +0.6 mV.
+     - offset_untrimmed, trim_range
+   * - R9
+     - Second pole lower at 85 C.
+     - minor
+     - Budgeted at 85 C. Phase margin is judged at every corner.
+     - phase_margin
+   * - R10
+     - Trim votes taken before the output has crossed mid-rail.
+     - minor
+     - One edge of settling after each code change, then three votes.
+     - channel (a whole search in transient)
+   * - R11
+     - The crossing list named the wrong case.
+     - minor
+     - Crossings are ff at 85 C and 1.08 V, ss at 85 C and 1.08 V with wcs
+       passives, and passives against transistors.
+     - crossing runs (pending, run once outside CI)
+   * - R12
+     - CI time of the faults too low.
+     - minor
+     - Faults are aimed at short benches.
+     - faults (pending, none planted yet)
+   * - S1
+     - No row judges the channel's own trim, so a swapped latch polarity ends
+       the search at code 0 with about 9 mV of offset while every row stays
+       green.
+     - serious
+     - Project row channel_offset: channel.offset_mv, V(sum) - V(vref) after
+       the latch and the logic have run their own search, within 0.4 mV at
+       every corner on two mismatch samples.
+     - channel_offset
+   * - S2
+     - Noise, bandwidth, peaking and the model's agreement are judged on the
+       schematic only, so layout parasitics can move them unseen.
+     - serious
+     - Not built yet. The analog configuration of mpd_core must run the
+       noise, ac and model benches with the extracted core inside the
+       channel, at all three corners and both Cpd values, with the same
+       limits.
+     - pending: mpd_core layout and its configuration
