@@ -24,7 +24,7 @@ xm6 out ld_b vss vss sg13_lv_nmos w=60u l=0.5u ng=6        $ gm/Id near 15 at 20
 xm7 out vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20       $ 200 uA from vbp, same L as the bias reference
 
 * COMPENSATION
-xrz ld_b cz vss rppd w=1u l=4u                             $ about 1.1 kOhm, near (1 + C2/Cc)/gm6
+xrz ld_b cz vss rppd w=1u l=10u                            $ about 2.6 kOhm, puts the zero in the left half-plane near 20 MHz for phase margin at 85 C
 xcc cz out cap_cmim w=45u l=45u                            $ about 3 pF, GBW near 16 MHz at tt
 
 * WIRE LOADS

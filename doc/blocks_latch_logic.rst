@@ -66,7 +66,8 @@ corner. It is a fixed shift of the trip point, and the decisions 1 mV either
 side of the measured trip point are correct in every run. Ten samples at tt
 (``--samples 10``) gave a mean offset of 2.6 mV with a sigma of 3.5 mV, and
 every sample decided correctly 1 mV either side of its own trip point. In trim the latch offset is divided by the op-amp's open-loop gain
-of at least 70 dB, so even 10 mV stays near 3 uV at the op-amp input.
+at mid-rail (66 dB or more in the loop bench), so even 10 mV stays near 5 uV at
+the op-amp input.
 
 Trim logic (mpd_trim_sar)
 -------------------------

@@ -29,23 +29,34 @@ The trim residual budget needs an open-loop gain of at least 70 dB with the outp
      - 41.4
 
 The gain is short with the output at 0.2 V at every corner and at both output levels at the fast
-corner. No locked row reads a0_db, so the shortfall shows up only through the trim residual
-(offset_trimmed), which adds (vdd/2 - 0.2 V)/A0. That is about 0.30 mV at 63.7 dB at the fast
-corner, against 0.15 mV in the budget.
+corner. The project row opamp_gain reads a0_db, and the shortfall also shows up in the trim
+residual (offset_trimmed), which adds (vdd/2 - 0.2 V)/A0. That is about 0.30 mV at 63.7 dB at the
+fast corner, against 0.15 mV in the budget.
 
 Cause
 -----
 
-The first stage gives only about 43 dB at 0.2 V. Its NMOS loads are cascoded but the PMOS input
-pair (L = 1 um) is not, so the pair's own output resistance sets the gain at ld_b. The second
-stage gives about 24 dB at 0.2 V (22 dB at the fast corner), because M6 and M7 both have
-L = 0.5 um and M6 has only about 0.2 V across it. Both stages lose gain hot.
+The first stage gives about 41 to 44 dB at 0.2 V. At tt the cascoded loads put about 2 MOhm
+at ld_b, and the input device's own 0.5 MOhm then sets the gain. At ff and 85 C the cascode
+leaves saturation, because Vgs6 is only 0.27 V there (the headroom table in doc/design.rst). The
+second stage gives about 23 dB: M6 has 0.2 V across it, and its gds (195 uS at 200 uA) is ten
+times that of M7, so a longer M7 would not help.
+
+Attempts
+--------
+
+All on the loop bench at tt, slow and fast, 3 pF, schematic (``signoff sim signoff/mpd_tia.toml
+loop`` on working copies of the op-amp):
+
+#. Plain loads, doc/failures/opamp_gain_plain_loads.rst: 56 dB at fast.
+#. Cascoded loads (the first cut): 63.7 dB at fast, 67.3 dB at tt.
+#. Loads and cascodes twice as wide, for a lower saturation voltage under ld_b: 63.4 dB at fast,
+   67.8 dB at tt.
+#. M6 at 50 um instead of 60 um, for a higher Vgs6: 63.9 dB at fast, 66.7 dB at tt.
 
 Fix
 ---
 
-The cascoded loads of opamp_gain_plain_loads.rst already raised the first stage. The rest is not
-yet made, because it belongs to mpd_opamp. The levers are a longer M7 (the second stage's
-output resistance at the same current) and a longer input pair, each traded against headroom at
-85 C and the second pole. The loop bench reports a0_rest_db, a0_mid_db and a0_db at every corner
-to cover the fix.
+None yet. The row stays in signoff/pending with 63.7 dB. A topology that gives the first stage
+more gain without taking Vgs6's headroom (a gain-boosted cascode, or a level shift between the
+first stage and M6) is the next step.
