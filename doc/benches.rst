@@ -103,8 +103,11 @@ with the clock stopped. ``idd_ma`` is the average of the current out of vsup ove
 Results
 -------
 
-All figures are from the schematic, in runs of the five benches with the development
-configuration at the tt, slow and fast corners of signoff/mpd_tia.limits.toml.
+All figures are from the schematic at the tt, slow and fast corners. The ac and loop figures
+are from ``signoff run signoff/mpd_tia.toml``, made after Rz was raised to 2.6 kOhm. The others
+are from runs of the same decks with the same cells before that change, which does not move
+them: the noise figures agree with the full run to the digits shown, and the dc and supply
+figures are DC or idle values.
 
 .. list-table::
    :header-rows: 1
@@ -147,15 +150,15 @@ configuration at the tt, slow and fast corners of signoff/mpd_tia.limits.toml.
      -
    * - ac, bw_mhz
      - 1.5 pF
-     - 3.95
-     - 3.10
-     - 5.29
+     - 3.68
+     - 2.96
+     - 4.78
      - at least 2
    * - ac, bw_mhz
      - 3 pF
-     - 4.25
-     - 3.31
-     - 5.53
+     - 3.89
+     - 3.11
+     - 4.99
      - at least 2
    * - ac, peaking_db
      - both
@@ -165,21 +168,21 @@ configuration at the tt, slow and fast corners of signoff/mpd_tia.limits.toml.
      - at most 1.999
    * - loop, pm_deg
      - 1.5 pF
-     - 65.6
-     - 72.1
-     - 58.4
+     - 80.5
+     - 91.7
+     - 69.8
      - at least 55
    * - loop, pm_deg
      - 3 pF
-     - 62.8
-     - 69.8
-     - 55.1
+     - 75.0
+     - 85.9
+     - 64.4
      - at least 55
    * - loop, f_unity_mhz
      - 3 pF
-     - 7.31
-     - 8.21
-     - 6.82
+     - 7.61
+     - 8.90
+     - 6.96
      -
    * - loop, a0_rest_db (out at 0.2 V)
      -
@@ -220,8 +223,8 @@ configuration at the tt, slow and fast corners of signoff/mpd_tia.limits.toml.
 
 Notes on these results:
 
-- The phase margin is lowest at the fast corner with 3 pF, 55.1 degrees against a limit of 55,
-  so this row has almost no margin.
+- The phase margin is lowest at the fast corner with 3 pF. It was 55.1 degrees with the first
+  Rz of 1.1 kOhm, and is 64.4 degrees with 2.6 kOhm.
 - The open-loop gain is below the 70 dB that the trim residual budget assumes, at every corner
   with the output at 0.2 V and at the fast corner at vdd/2 (doc/failures/opamp_open_loop_gain.rst).
 - The feedback resistor gives 1.15 of the 1.52 nA rms at tt with 3 pF, about 57 % of the noise

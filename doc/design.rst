@@ -161,8 +161,9 @@ is pending (doc/failures/opamp_open_loop_gain.rst).
 
 Rz was raised from 1.1 kOhm to 2.6 kOhm after the first full run gave a phase
 margin of 55.1 degrees at fast with 3 pF. The left-half-plane zero near
-20 MHz then lifts the margin to about 64 degrees there (``sim loop --corner
-fast`` on the working copy). The figures of the final run are in the README.
+20 MHz then lifts the margin to 64.4 degrees there, and the bandwidth at slow
+with 1.5 pF falls from 3.10 to 2.96 MHz (``signoff run``). The figures of that
+run are in the README.
 
 Trim
 ----
