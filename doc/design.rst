@@ -135,7 +135,7 @@ vdd=1.08``. Voltages are in V.
      - 388
      - 0.65
 
-The input pair keeps at least 0.21 V above its limit at every point, because
+The input pair keeps at least 0.20 V above its limit at every point, because
 the long-L NMOS loads have a low threshold (Vgs3 of 0.21 to 0.34 V) and the
 pair's body effect lifts its source. In this kit the pair's headroom does not
 bind. What binds is the cascode under ld_b at ff, 85 C and 1.08 V, where Vgs6

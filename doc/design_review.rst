@@ -26,7 +26,7 @@ Findings
      - serious
      - Headroom derived at the four DC points (ss and ff, -40 and 85 C,
        1.08 V) with the long-L loads and the L = 1 um pair. In this kit Vsd1
-       keeps 0.21 V or more above 4Ut + 10 mV at all four, so the pair is not
+       keeps 0.20 V or more above 4Ut + 10 mV at all four, so the pair is not
        binding. What binds at ff and 85 C is the load cascode under the first
        stage's output, which Vgs6 must clear (doc/design.rst).
      - headroom bench at the four points, recorded in doc/design.rst

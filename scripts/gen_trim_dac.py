@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Write circuits/mpd_trim_dac.sp, the trim DAC netlist of repeated unit cells."""
-
 import argparse
 from pathlib import Path
 
@@ -55,7 +53,7 @@ def netlist():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the trim DAC netlist of repeated unit cells.")
     parser.add_argument("--output", type=Path, default=Path(__file__).resolve().parent.parent / "circuits/mpd_trim_dac.sp")
     args = parser.parse_args()
     args.output.write_text(netlist())
