@@ -2,7 +2,7 @@ Bias mirror, transmission gate, mid-rail divider and trim DAC
 ==============================================================
 
 These four blocks surround the op-amp. Every figure below comes from the
-schematic, with `signoff sim` on the named testbench at the named corner. The
+schematic, with `signoff sim signoff/mpd_tia.toml BENCH` on the named testbench at the named corner. The
 corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast
 (ff, 1.32 V, 85 C, bcs passives). Two crossings were run once as well: fast at
 1.08 V (``--at vdd=1.08``) and slow at 85 C (``--at temp=85``).

@@ -4,7 +4,7 @@ StrongARM latch and trim logic
 The latch (mpd_latch) reads the open-loop op-amp output against mid-rail
 during trim, and the trim logic (mpd_trim_sar) turns its decisions into the
 six-bit DAC code. Every figure below comes from the schematic, with
-`signoff sim` on the named testbench at the named corner. The corners are tt
+`signoff sim signoff/mpd_tia.toml BENCH` on the named testbench at the named corner. The corners are tt
 (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
 85 C, bcs passives).
 
