@@ -1,6 +1,13 @@
 ac: closed-loop transimpedance of the channel
 .option method=gear reltol=1e-4
+.include circuits/mpd_opamp.sp
+.include circuits/mpd_trim_dac.sp
 .include circuits/mpd_core.sp
+.include circuits/mpd_bias.sp
+.include circuits/mpd_tgate.sp
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
+.include circuits/mpd_feedback.sp
 .include circuits/mpd_channel.sp
 
 * SUPPLIES

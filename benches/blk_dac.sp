@@ -64,6 +64,7 @@ let supply = i(vdac)
 * FIGURES
 let step = (diff[63] - diff[0]) / 63
 let iunit_na = mean(total) / 63 * 1e9
+let step_na = step * 1e9
 let diff_code0_na = diff[0] * 1e9
 let diff_code32_na = diff[32] * 1e9
 let diff_code63_na = diff[63] * 1e9
@@ -75,6 +76,7 @@ let dnl_max_lsb = vecmax(abs(steps / step - 1))
 let min_step_lsb = vecmin(steps / step)
 let idd_ua = mean(supply) * 1e6
 echo "iunit_na = $&iunit_na"
+echo "step_na = $&step_na"
 echo "diff_code0_na = $&diff_code0_na"
 echo "diff_code32_na = $&diff_code32_na"
 echo "diff_code63_na = $&diff_code63_na"

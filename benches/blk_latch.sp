@@ -55,6 +55,8 @@ echo "decision_p1mv_first = $&decision_p1mv_first"
 echo "decision_m1mv_first = $&decision_m1mv_first"
 echo "decision_p1mv_second = $&decision_p1mv_second"
 echo "decision_m1mv_second = $&decision_m1mv_second"
+set decided_p10 = "$&decision_p10mv"
+set decided_m10 = "$&decision_m10mv"
 
 * DELAY
 * From the clock edge to the first q crossing after it. At 1 mV the
@@ -163,11 +165,18 @@ tran 2n 60u 0 20n
 meas tran q_trip_p1 find v(q) at=55u
 let decision_trip_p1mv = q_trip_p1 gt $half_v
 echo "decision_trip_p1mv = $&decision_trip_p1mv"
+set decided_trip_p1 = "$&decision_trip_p1mv"
 let setting = $trip_v * 1e-3 - 1m + 10m
 alter vofs dc = $&setting
 tran 2n 60u 0 20n
 meas tran q_trip_m1 find v(q) at=55u
 let decision_trip_m1mv = q_trip_m1 gt $half_v
 echo "decision_trip_m1mv = $&decision_trip_m1mv"
+
+* WRONG DECISIONS
+* +-10 mV about mid-rail and +-1 mV about the trip point, the cases that
+* the trim search depends on.
+let wrong_decisions = (1 - $decided_p10) + $decided_m10 + (1 - $decided_trip_p1) + decision_trip_m1mv
+echo "wrong_decisions = $&wrong_decisions"
 .endc
 .end

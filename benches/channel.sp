@@ -1,6 +1,13 @@
 whole channel: supply ramp, trim search by the logic, then a 0 to 28 uA step
 
+.include circuits/mpd_opamp.sp
+.include circuits/mpd_trim_dac.sp
 .include circuits/mpd_core.sp
+.include circuits/mpd_bias.sp
+.include circuits/mpd_tgate.sp
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
+.include circuits/mpd_feedback.sp
 .include circuits/mpd_channel.sp
 
 * SUPPLY AND BIAS

@@ -1,6 +1,13 @@
 loop: loop gain and phase margin at the sensing gate, open-loop gain of the op-amp
 .option method=gear reltol=1e-4
+.include circuits/mpd_opamp.sp
+.include circuits/mpd_trim_dac.sp
 .include circuits/mpd_core.sp
+.include circuits/mpd_bias.sp
+.include circuits/mpd_tgate.sp
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
+.include circuits/mpd_feedback.sp
 
 * SUPPLIES
 * The bench logic has its own supply so that it stays out of the channel's current.
@@ -41,8 +48,7 @@ xinv trim_enb trim_en vdd 0 sg13g2_inv_1
 xsum pd sg_tg trim_enb trim_en vdd 0 mpd_tgate
 xref vref_in sg trim_en trim_enb vdd 0 mpd_tgate
 xcore vdd 0 vref_in sg out vbp code5 code4 code3 code2 code1 code0 trim_en mpd_core
-xrf out pd 0 rppd w=2u l=193u
-xcf pd out cap_cmim w=36u l=36u
+xfb out pd 0 mpd_feedback
 xmid vdd 0 trim_en mid mpd_midrail
 xlatch vdd 0 clk out mid cmp mpd_latch
 xwp pd 0 cparasitic c=30f
@@ -62,8 +68,7 @@ iprb 0 sg_tg dc 0 ac 0
 iib_rest vdd ibias_rest {ibias}
 xbias_rest vdd 0 ibias_rest vbp_rest mpd_bias
 xcore_rest vdd 0 vref_in inn_rest out_rest vbp_rest code5 code4 code3 code2 code1 code0 trim_en mpd_core
-xrf_rest out_rest pd_rest 0 rppd w=2u l=193u
-xcf_rest pd_rest out_rest cap_cmim w=36u l=36u
+xfb_rest out_rest pd_rest 0 mpd_feedback
 cpd_rest pd_rest 0 {cpd}
 rsh_rest pd_rest 0 1g
 xlatch_rest vdd 0 clk out_rest mid cmp_rest mpd_latch
@@ -77,8 +82,7 @@ cdrive_rest drive_rest inn_rest 1
 iib_mid vdd ibias_mid {ibias}
 xbias_mid vdd 0 ibias_mid vbp_mid mpd_bias
 xcore_mid vdd 0 vref_in inn_mid out_mid vbp_mid code5 code4 code3 code2 code1 code0 trim_en mpd_core
-xrf_mid out_mid pd_mid 0 rppd w=2u l=193u
-xcf_mid pd_mid out_mid cap_cmim w=36u l=36u
+xfb_mid out_mid pd_mid 0 mpd_feedback
 cpd_mid pd_mid 0 {cpd}
 rsh_mid pd_mid 0 1g
 xlatch_mid vdd 0 clk out_mid mid cmp_mid mpd_latch

@@ -1,11 +1,25 @@
 noise: input-referred current noise of the channel at zero photocurrent
 .option method=gear reltol=1e-4
+.include circuits/mpd_opamp.sp
+.include circuits/mpd_trim_dac.sp
 .include circuits/mpd_core.sp
+.include circuits/mpd_bias.sp
+.include circuits/mpd_tgate.sp
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
+.include circuits/mpd_feedback.sp
 .include circuits/mpd_channel.sp
+
+* REFERENCE AND SUPPLY NOISE DENSITIES
+* The densities the channel must tolerate, in nV/rtHz. A run with both at
+* zero gives the channel's own noise.
+.param vref_noise_nv = 10
+.param vdd_noise_nv = 100
 
 * SUPPLIES
 * The bench logic has its own supply so that it stays out of the channel's current.
-vsup vdd 0 {vdd}
+vsup vdd_clean 0 {vdd}
+evdd vdd vdd_clean vdd_noise 0 0
 vlogic vdd_logic 0 {vdd}
 
 * PHOTODIODE
@@ -17,9 +31,23 @@ cpd pd 0 {cpd}
 rsh pd 0 1g
 
 * REFERENCE AND BIAS
-vref vref_src 0 {vref}
+vref vref_clean 0 {vref}
+evref vref_src vref_clean vref_noise 0 0
 rref vref_src vref_in 100
 iib vdd ibias {ibias}
+
+* NOISE GENERATORS
+* A lone resistor's thermal noise, 4kTR at the corner's temperature, scaled
+* by the controlled sources above to the stated density. Their gains stay at
+* zero until the control block sets them.
+rvref_noise vref_noise 0 1meg
+rvdd_noise vdd_noise 0 1meg
+btemp kelvin 0 v = temper + 273.15
+rtemp kelvin 0 1meg noisy=0
+
+* The control language reads parameters only through node voltages.
+vvref_density vref_density 0 {vref_noise_nv}
+vvdd_density vdd_density 0 {vdd_noise_nv}
 
 * CLOCK STOPPED, CLK LOW
 xclk clk vdd_logic vdd_logic 0 sg13g2_inv_1
@@ -38,6 +66,15 @@ xchan vdd 0 pd vref_in ibias out clk trim_en code5 code4 code3 code2 code1 code0
 cadc out 0 2p
 
 .control
+op
+let kelvin = v(kelvin)
+let resistor_density = sqrt(4 * 1.380649e-23 * kelvin * 1e6)
+let vref_gain = v(vref_density) * 1e-9 / resistor_density
+let vdd_gain = v(vdd_density) * 1e-9 / resistor_density
+set vref_gain = "$&vref_gain"
+set vdd_gain = "$&vdd_gain"
+
+* CHANNEL ALONE
 noise v(out) ipd dec 50 1k 2meg 1
 
 * SPOT NOISE
@@ -54,8 +91,19 @@ end
 * The noise of an OSDI device is stored under its name with a trailing space.
 setplot noise2
 let in_rms_na = inoise_total * 1e9
-let rf_rms_na = "inoise_total_n.xchan.xrf.nr1 " * 1e9
+let rf_rms_na = "inoise_total_n.xchan.xfb.xrf.nr1 " * 1e9
 echo "in_rms_na = $&in_rms_na"
 echo "rf_rms_na = $&rf_rms_na"
+
+* WITH REFERENCE AND SUPPLY NOISE
+alter evref gain = $vref_gain
+alter evdd gain = $vdd_gain
+noise v(out) ipd dec 50 1k 2meg 1
+let in_rms_supply_na = inoise_total * 1e9
+let vref_rms_na = inoise_total_rvref_noise * 1e9
+let vdd_rms_na = inoise_total_rvdd_noise * 1e9
+echo "in_rms_supply_na = $&in_rms_supply_na"
+echo "vref_share_na = $&vref_rms_na"
+echo "vdd_share_na = $&vdd_rms_na"
 .endc
 .end

@@ -14,8 +14,7 @@ xref vref sg trim_en trim_enb vdd vss mpd_tgate
 xcore vdd vss vref sg out vbp code5 code4 code3 code2 code1 code0 trim_en mpd_core
 
 * FEEDBACK
-xrf out pd vss rppd w=2u l=193u                            $ 25 kOhm at tt; 2 um wide for matching and current density
-xcf pd out cap_cmim w=36u l=36u                            $ about 2 pF, sets the closed-loop bandwidth near 1/(2 pi Rf Cf); top plate on the quiet node
+xfb out pd vss mpd_feedback
 
 * TRIM READOUT
 xmid vdd vss trim_en mid mpd_midrail
