@@ -1,13 +1,18 @@
 PYTHON ?= python3
 CONFIG := signoff/mpd_tia.toml
+CORE_CONFIG := signoff/mpd_core.toml
 
 .PHONY: all test test-python signoff channel clean
 
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/rule_checks.mk
+include mk/noise.mk
+include mk/crossings.mk
 
-test: test-rtl test-python
+test: test-rtl test-python rule-checks
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -15,8 +20,9 @@ test-python:
 channel: rtl
 	signoff sim $(CONFIG) channel --corner tt --samples 0
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 clean:
 	rm -rf build

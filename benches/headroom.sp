@@ -1,12 +1,20 @@
-input-pair and load headroom of the op-amp at rest in the closed channel
-
-.include circuits/mpd_core.sp
-.include circuits/mpd_channel.sp
+headroom: saturation margins of the op-amp at rest and at full-scale photocurrent
+* The operating-point probes need the schematic's device names, which the
+* extracted core does not keep, so this bench builds the channel from its
+* cells with mpd_opamp and mpd_trim_dac in place of mpd_core.
+.include circuits/mpd_opamp.sp
+.include circuits/mpd_trim_dac.sp
+.include circuits/mpd_bias.sp
+.include circuits/mpd_tgate.sp
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
+.include circuits/mpd_feedback.sp
 
 vsup vdd 0 {vdd}
 iib vdd ibias {ibias}
 vrs vref_src 0 {vref}
 rrs vref_src vref 100
+ipd pd 0 dc 0
 idk pd 0 {idark}
 cpd pd 0 3p
 rsh pd 0 1g
@@ -26,42 +34,104 @@ xb0 code0 low vdd 0 sg13g2_buf_1
 but ut 0 v=1.380649e-23 * (temper + 273.15) / 1.602177e-19
 rut ut 0 1meg
 
-xchan vdd 0 pd vref ibias out clk trim_en code5 code4 code3 code2 code1 code0 cmp mpd_channel
+* CHANNEL WITH THE SCHEMATIC CORE
+* Connected as in mpd_channel.sp, which tests/test_loop_netlist.py checks.
+xbias vdd 0 ibias vbp mpd_bias
+xinv trim_enb trim_en vdd 0 sg13g2_inv_1
+xsum pd sg trim_enb trim_en vdd 0 mpd_tgate
+xref vref sg trim_en trim_enb vdd 0 mpd_tgate
+xamp vdd 0 vref sg out ld_a ld_b vbp mpd_opamp
+xdac vdd 0 ld_a ld_b vbp code5 code4 code3 code2 code1 code0 trim_en mpd_trim_dac
+xfb out pd 0 mpd_feedback
+xmid vdd 0 trim_en mid mpd_midrail
+xlatch vdd 0 clk out mid cmp mpd_latch
+xwp pd 0 cparasitic c=30f
+xwg sg 0 cparasitic c=15f
+xwr vref 0 cparasitic c=20f
 
 .control
-op
-let vsd1 = v(xchan.xcore.xamp.tail) - v(xchan.xcore.ld_a)
-let vsd1_need = 4 * v(ut) + 0.01
-let vsd1_spare = vsd1 - vsd1_need
-let vsd5 = v(vdd) - v(xchan.xcore.xamp.tail)
-let vgs3 = v(xchan.xcore.ld_a)
-let vds3 = v(xchan.xcore.xamp.x3)
-let vds4 = v(xchan.xcore.xamp.x4)
-let vds_cascode = v(xchan.xcore.ld_b) - v(xchan.xcore.xamp.x4)
-let vgs6 = v(xchan.xcore.ld_b)
-let gm1 = @n.xchan.xcore.xamp.xm1.nsg13_lv_pmos[gm]
-let id1 = @n.xchan.xcore.xamp.xm1.nsg13_lv_pmos[ids]
-let gm3 = @n.xchan.xcore.xamp.xm3.nsg13_lv_nmos[gm]
-let vdsat3 = @n.xchan.xcore.xamp.xm3.nsg13_lv_nmos[vdss]
-let vdsat4c = @n.xchan.xcore.xamp.xmc4.nsg13_lv_nmos[vdss]
-let vdsat6 = @n.xchan.xcore.xamp.xm6.nsg13_lv_nmos[vdss]
-let gm1_us = gm1 * 1e6
-let gm1_over_id = gm1 / abs(id1)
-let gm3_over_gm1 = gm3 / gm1
-echo "vsd1_v = $&vsd1"
-echo "vsd1_need_v = $&vsd1_need"
-echo "vsd1_spare_v = $&vsd1_spare"
-echo "vsd5_v = $&vsd5"
-echo "vgs3_v = $&vgs3"
-echo "vds3_v = $&vds3"
-echo "vdsat3_v = $&vdsat3"
-echo "vds_cascode_v = $&vds_cascode"
-echo "vdsat_cascode_v = $&vdsat4c"
-echo "vgs6_v = $&vgs6"
-echo "vdsat6_v = $&vdsat6"
-echo "gm1_us = $&gm1_us"
-echo "gm1_over_id = $&gm1_over_id"
-echo "gm3_over_gm1 = $&gm3_over_gm1"
+* REST AND FULL SCALE
+* A device's margin is Vds - Vdsat in mV, with the model's own saturation
+* voltage (vdss). The least over the devices below and both points is the figure.
+set worst_mv = 1e9
+set worst_dev = none
+foreach photo 0 28e-6
+  set point = rest
+  if $photo > 0
+    set point = full
+  end
+  alter ipd dc = $photo
+  op
+
+  * TERMINAL VOLTAGES
+  let tail = v(xamp.tail)
+  let ld_a = v(ld_a)
+  let ld_b = v(ld_b)
+  let x3 = v(xamp.x3)
+  let x4 = v(xamp.x4)
+  let vdd_now = v(vdd)
+  let out_now = v(out)
+
+  * MARGINS
+  let sat_xm1 = 1000 * (tail - ld_a - abs(@n.xamp.xm1.nsg13_lv_pmos[vdss]))
+  let sat_xm2 = 1000 * (tail - ld_b - abs(@n.xamp.xm2.nsg13_lv_pmos[vdss]))
+  let sat_xm5 = 1000 * (vdd_now - tail - abs(@n.xamp.xm5.nsg13_lv_pmos[vdss]))
+  let sat_xm3 = 1000 * (x3 - @n.xamp.xm3.nsg13_lv_nmos[vdss])
+  let sat_xm4 = 1000 * (x4 - @n.xamp.xm4.nsg13_lv_nmos[vdss])
+  let sat_xmc3 = 1000 * (ld_a - x3 - @n.xamp.xmc3.nsg13_lv_nmos[vdss])
+  let sat_xmc4 = 1000 * (ld_b - x4 - @n.xamp.xmc4.nsg13_lv_nmos[vdss])
+  let sat_xm6 = 1000 * (out_now - @n.xamp.xm6.nsg13_lv_nmos[vdss])
+  let sat_xm7 = 1000 * (vdd_now - out_now - abs(@n.xamp.xm7.nsg13_lv_pmos[vdss]))
+
+  * INPUT PAIR AND LOADS
+  let gm1 = @n.xamp.xm1.nsg13_lv_pmos[gm]
+  let gm1_us = 1e6 * gm1
+  let gm1_over_id = gm1 / abs(@n.xamp.xm1.nsg13_lv_pmos[ids])
+  let gm3_over_gm1 = @n.xamp.xm3.nsg13_lv_nmos[gm] / gm1
+  let vsd1_spare = tail - ld_a - 4 * v(ut) - 0.01
+  echo "vgs3_$point{}_v = $&ld_a"
+  echo "vgs6_$point{}_v = $&ld_b"
+  echo "vsd1_spare_$point{}_v = $&vsd1_spare"
+  echo "gm1_$point{}_us = $&gm1_us"
+  echo "gm1_over_id_$point = $&gm1_over_id"
+  echo "gm3_over_gm1_$point = $&gm3_over_gm1"
+
+  * WORST DEVICE
+  * The sentinel catches a margin that was never computed, since a failed
+  * let leaves the vector as it was.
+  set point_mv = 1e9
+  foreach dev xm1 xm2 xm5 xm3 xm4 xmc3 xmc4 xm6 xm7
+    let this = 1e12
+    let this = sat_$dev
+    if this > 1e11
+      echo "headroom error: no margin for $dev at $point"
+      set missing = $dev
+    else
+      echo "sat_$dev{}_$point{}_mv = $&this"
+      if this < $point_mv
+        set point_mv = "$&this"
+        set point_dev = $dev
+      end
+    end
+  end
+  if $?missing
+    continue
+  end
+  echo "sat_margin_$point{}_mv = $point_mv"
+  echo "binding at $point{}: $point_dev"
+  if $point_mv < $worst_mv
+    set worst_mv = $point_mv
+    set worst_dev = "$point_dev at $point"
+  end
+end
+
+* WORST POINT
+if $?missing
+  echo "headroom error: sat_margin_mv withheld"
+else
+  echo "sat_margin_mv = $worst_mv"
+  echo "binding device: $worst_dev"
+end
 .endc
 
 .end

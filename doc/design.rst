@@ -45,7 +45,7 @@ current comes from the bias line vbp, where a PMOS of L = 0.5 um carries
    * - M3, M4
      - 45 / 4
      - 17.5 uA
-     - loads at gm/Id near 16, as far as the cascode leaves room
+     - loads at gm3/gm1 of 0.64 to 0.67, long L for flicker
    * - Mc3, Mc4
      - 48 / 1
      - 17.5 uA
@@ -53,7 +53,7 @@ current comes from the bias line vbp, where a PMOS of L = 0.5 um carries
    * - M6
      - 60 / 0.5
      - 200 uA
-     - gm/Id near 15, saturated at out = 0.2 V
+     - gm/Id near 15, 28 to 79 mV above its vdss at out = 0.2 V
    * - M7
      - 200 / 0.5
      - 200 uA
@@ -62,92 +62,127 @@ current comes from the bias line vbp, where a PMOS of L = 0.5 um carries
 Headroom of the input pair and loads
 ------------------------------------
 
-With the inputs at 0.2 V the source node of the pair is at 0.2 V + Vsg1. M1
-saturates while Vsd1 >= 4Ut + 10 mV, that is 90 mV at -40 C and 133 mV at
-85 C. Vd1 is the mirror's input, Vgs3, so the loads' overdrive spends the
-pair's headroom. A second limit comes from the cascode. Under the first
-stage's output (ld_b) sit M4 and Mc4, and both must stay saturated, so Vgs6
-must exceed Vdsat4 + Vdsat,c4. Vgs6 falls when M6 is made wider for a lower
-saturation voltage, and the loads' saturation voltage rises with their
-overdrive.
+Every device of the op-amp that must stay saturated is held to Vds - Vdsat of
+at least 30 mV, with Vdsat read as the model's own vdss. The headroom bench
+(``sim headroom``) runs the operating point of the whole channel at rest and
+with 28 uA of photocurrent, prints each device's margin at both points, and
+prints the least of them as sat_margin_mv, with the binding device in a line
+of its own. The row saturation_margin reads that figure.
 
-We ran the DC operating point of the whole channel at rest at the four points
-that the review asked for, and at tt, with ``sim headroom --schematic`` at
-``--corner slow`` (ss, -40 C, 1.08 V), ``--corner slow --at temp=85``,
-``--corner fast --at vdd=1.08 --at temp=-40`` and ``--corner fast --at
-vdd=1.08``. Voltages are in V.
+Two stacks bind. On the mirror's input side M3 is diode-connected through the
+cascode Mc3, so both must fit under Vgs3 (ld_a). On the output side M4 and
+Mc4 must fit under Vgs6 (ld_b), which M6 sets. At ff and 85 C an NMOS has a
+vdss of 0.13 V or more even in weak inversion, 0.15 to 0.17 V at the loads'
+gm/Id, and this kit's threshold falls with L, so a device of 1 um or longer
+runs at a Vgs only about 50 mV above its own vdss. Both stacks need about
+0.345 V there. The long loads give Vgs3 = 0.21 V, and M6, which must itself
+stay saturated at out = 0.2 V, gives Vgs6 = 0.275 V at rest and 0.232 V at
+28 uA. The fast corner at rest therefore binds, through Mc3. The input pair does not
+bind. Its source sits 0.2 V + Vsg1 above vss and M1 keeps more than 0.2 V of
+margin at every corner, because the wells at vdd raise |Vthp|.
 
-.. list-table:: Operating point at rest (sim headroom, schematic)
+.. list-table:: Saturation margin Vds - Vdsat in mV, first cut (sim headroom, schematic)
    :header-rows: 1
 
-   * - Point
-     - Vsd1
-     - 4Ut + 10 mV
-     - Vsd5 (tail)
-     - Vds cascode / Vdsat
-     - Vgs6
-     - Vdsat6
-     - gm1 (uS)
-     - gm3/gm1
-   * - tt, 27 C, 1.2 V
-     - 0.368
-     - 0.113
-     - 0.560
-     - 0.206 / 0.119
-     - 0.350
-     - 0.149
-     - 449
-     - 0.66
-   * - ss, -40 C, 1.08 V
-     - 0.360
-     - 0.090
-     - 0.385
-     - 0.315 / 0.093
-     - 0.429
-     - 0.122
-     - 531
-     - 0.67
-   * - ss, 85 C, 1.08 V
-     - 0.353
-     - 0.133
-     - 0.450
-     - 0.202 / 0.139
-     - 0.370
-     - 0.172
-     - 379
-     - 0.64
-   * - ff, -40 C, 1.08 V
-     - 0.346
-     - 0.090
-     - 0.467
-     - 0.217 / 0.096
-     - 0.335
-     - 0.123
-     - 544
-     - 0.70
-   * - ff, 85 C, 1.08 V
-     - 0.339
-     - 0.133
-     - 0.532
-     - 0.105 / 0.142
-     - 0.274
-     - 0.172
-     - 388
-     - 0.65
+   * - Device
+     - tt rest
+     - tt 28 uA
+     - slow rest
+     - slow 28 uA
+     - fast rest
+     - fast 28 uA
+   * - M1
+     - 257
+     - 256
+     - 271
+     - 271
+     - 237
+     - 237
+   * - M2
+     - 178
+     - 222
+     - 178
+     - 225
+     - 173
+     - 216
+   * - M5 (tail)
+     - 413
+     - 413
+     - 264
+     - 264
+     - 572
+     - 572
+   * - M3
+     - -3.6
+     - -3.6
+     - -5.2
+     - -5.3
+     - -13.8
+     - -13.9
+   * - M4
+     - -0.5
+     - -2.2
+     - -2.3
+     - -3.8
+     - -0.5
+     - -7.8
+   * - Mc3
+     - 10.5
+     - 10.6
+     - 130
+     - 130
+     - -91.9
+     - -91.7
+   * - Mc4
+     - 87.0
+     - 44.1
+     - 221
+     - 175
+     - -36.7
+     - -75.1
+   * - M6
+     - 51.7
+     - 768
+     - 78.8
+     - 860
+     - 28.2
+     - 681
+   * - M7
+     - 852
+     - 154
+     - 758
+     - -3.4
+     - 951
+     - 315
+   * - Vgs3 / Vgs6 (V)
+     - 0.272 / 0.350
+     - 0.272 / 0.306
+     - 0.335 / 0.429
+     - 0.335 / 0.382
+     - 0.211 / 0.275
+     - 0.211 / 0.232
 
-The input pair keeps at least 0.20 V above its limit at every point, because
-the long-L NMOS loads have a low threshold (Vgs3 of 0.21 to 0.34 V) and the
-pair's body effect lifts its source. In this kit the pair's headroom does not
-bind. What binds is the cascode under ld_b at ff, 85 C and 1.08 V, where Vgs6
-is only 0.27 V and the cascode has 0.105 V against a Vdsat of 0.142 V. This
-is the hot case that the review expected to bind, though through the cascode
-rather than through M1. The loads therefore run at gm/Id near 16, and the
-ratio gm3/gm1 that remains is 0.64 to 0.70, inside the 0.5 to 0.8 that the
-plan expected. The tail keeps 0.385 V at slow and cold.
+sat_margin_mv is -3.6 at tt (M3), -5.3 at slow (M3) and -91.9 at fast (Mc3
+at rest). At the crossing corners it is -92.1 (ff, 85 C, 1.08 V, Mc3 at
+rest), -66.4 (ss, 85 C, 1.08 V, wcs passives, M7 at 28 uA), -5.3 (ss with bcs
+passives) and -91.9 (ff with wcs passives), in doc/crossings.rst. The loads run at gm3/gm1 of
+0.66 at tt, 0.67 at slow and 0.64 at fast, and the noise at fast with 3 pF is
+1.77 nA rms (``sim noise --corner fast``).
 
-The loads are cascoded because the kit's NMOS gain at low Vds is low
-(doc/failures/opamp_gain_plain_loads.rst). Without the cascode the first
-stage gave about 36 dB.
+M7 binds at slow with 28 uA for a different reason. The output is then
+0.96 V on a 1.08 V supply, which leaves M7 0.12 V against a vdss of 0.123 V,
+and a PMOS at -40 C keeps a vdss of 80 to 90 mV even in deep weak inversion.
+
+Three redesigns were tried (doc/failures/opamp_saturation_margin.rst). A
+short M6 raises Vgs6 but costs 6 to 10 dB of gain and leaves the input side
+as it was. A stacked-diode mirror saturates Mc3 at fast but takes M1 out of
+saturation at slow. Level shifts from ld_a into the mirror gate and from ld_b
+into M6 hold every load-stack device at 26 mV or more at all three corners,
+but the first-stage output then sits 0.13 V higher, M2's Vsd falls to about
+0.18 V and the gain drops to 57 or 58 dB, which would double or triple the
+trim shift.
+The first cut is therefore kept, and the row stays pending as out of reach in
+this topology.
 
 Open-loop gain and stability
 ----------------------------
@@ -157,7 +192,9 @@ path and reads the gain (``sim loop``). The first cut reaches 67.3 dB at tt and
 63.7 dB at fast with the output at 0.2 V, and 66.1 to 71.0 dB at mid-rail. The
 first stage gives about 41 to 44 dB and M6 at Vds = 0.2 V about 23 dB. This is
 below the 70 dB that the trim budget asks for, and the project row opamp_gain
-is pending (doc/failures/opamp_open_loop_gain.rst).
+is pending (doc/failures/opamp_open_loop_gain.rst). The load-stack attempts
+showed that the first stage is set by M2's output resistance, which falls as
+its Vsd nears vdss, rather than by the cascode.
 
 Rz was raised from 1.1 kOhm to 2.6 kOhm after the first full run gave a phase
 margin of 55.1 degrees at fast with 3 pF. The left-half-plane zero near
@@ -171,14 +208,65 @@ Trim
 One code step moves 2 Iunit between the two sides of the mirror. Iunit is
 52 nA at tt, so a step is 0.25 mV with gm1 near 420 uS. Code 32 leaves one
 unit to spare on the ld_a side, +0.5 LSB, so the codes span -31.5 to +31.5
-LSB (about +-7.9 mV at tt). While trim_en is high the half-step cell adds one
-unit into ld_b, -0.5 LSB, and the search, which truncates, then rounds.
+LSB (about +-7.9 mV at tt).
 
 The search nulls the offset with the output at mid-rail, while the channel
-rests at 0.2 V. With 64 to 67 dB of gain the difference adds a positive shift
-of about 0.2 mV to every trimmed offset. In ``signoff run`` the trimmed offsets
-lie between 0.01 and 0.38 mV over 30 samples at each corner, so the row is met
-with little margin at fast. A gain of 70 dB would halve the shift.
+rests at 0.2 V. With 63 to 68 dB of gain the offset at rest reads higher by
+(vdd/2 - 0.2 V)/A0, 0.17 mV at tt and 0.30 mV at fast, which is 0.7 to 1.1 LSB
+and nearly the same in LSB at every corner. The search truncates, so its
+residual spans one LSB. Each unit steered into ld_b while the search
+runs moves every trimmed offset by about half a step upward, and a unit into
+ld_a moves it down by the same. In the first cut the half-step cell put its
+unit into ld_b, which added to the shift (trimmed offsets of 0.12 to
+0.38 mV at fast). It now steers its unit into ld_a while trim_en is high,
+which moves every trimmed offset down by one step against the first cut and
+takes out most of the shift. The remaining offsets lie between -0.23 and
++0.09 mV at every corner and crossing. A second unit into ld_b was tried
+first and went the wrong way (doc/failures/trim_half_step_sign.rst).
+
+.. list-table:: Trimmed offset over 30 samples, mV (sim trim --samples 30, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Half-step unit into ld_b (first cut)
+     - Half-step unit into ld_a
+     - trim_range margin
+   * - tt
+     - 0.02 to 0.25
+     - -0.233 to 0.011
+     - 6.08 to 7.25
+   * - slow
+     - 0.01 to 0.21
+     - -0.185 to 0.017
+     - 4.69 to 6.01
+   * - fast
+     - 0.12 to 0.38
+     - -0.182 to 0.089
+     - 7.09 to 8.43
+   * - ff, 85 C, 1.08 V
+     -
+     - -0.218 to 0.049
+     - 7.22 to 8.56
+   * - ss, 85 C, 1.08 V, wcs
+     -
+     - -0.231 to 0.029
+     - 6.17 to 7.51
+   * - ss, bcs passives
+     -
+     - -0.185 to 0.017
+     - 4.69 to 6.01
+   * - ff, wcs passives
+     -
+     - -0.182 to 0.089
+     - 7.09 to 8.43
+
+Every sample lies within 0.25 mV. The first-cut column is from ``signoff
+run``. The other runs used a configuration that is signoff/mpd_tia.toml with
+mpd_feedback added to the trim bench's cells, because the configured trim
+bench does not list that cell yet and stops (``signoff sim
+build/h1/h1.toml trim --corner C --samples 30 -j 2``, and the crossing
+corners of doc/crossings.rst added to it). The unit cell and the 63 bit cells
+are unchanged.
 
 Noise budget
 ------------

@@ -38,9 +38,11 @@ def netlist():
 
     lines.append("")
     lines.append("* HALF-STEP CELL")
-    lines.append("* Into ld_b while half is high, otherwise dumped to vss so that the")
-    lines.append("* total drawn from vdd stays the same.")
-    lines.append("xhalf vdd vbp vss ld_b half half_n mpd_trim_dac_cell")
+    lines.append("* Into ld_a while half is high, otherwise dumped to vss so that the")
+    lines.append("* total drawn from vdd stays the same. The search nulls at mid-rail,")
+    lines.append("* where the offset reads near one step higher than at the 0.2 V rest")
+    lines.append("* level. This unit moves the trimmed offset down by half a step.")
+    lines.append("xhalf vdd vbp vss ld_a half half_n mpd_trim_dac_cell")
 
     lines.append("")
     lines.append("* WIRE LOADS")

@@ -19,5 +19,18 @@ def test_binary_weights_and_steering():
     count = collections.Counter(int(bit) for bit, _, _ in cells)
     assert count == {bit: 2 ** bit for bit in range(6)}
     assert all(bit == gate_a == gate_b for bit, gate_a, gate_b in cells)
-    assert re.search(r"^xhalf vdd vbp vss ld_b half half_n mpd_trim_dac_cell$", text, re.M)
     assert " m=" not in text
+
+
+def test_half_step_cell_is_one_unit_into_ld_a_in_trim():
+    text = (ROOT / "circuits/mpd_trim_dac.sp").read_text()
+    half_cells = re.findall(r"^xhalf\S* .*$", text, re.M)
+    assert half_cells == ["xhalf vdd vbp vss ld_a half half_n mpd_trim_dac_cell"]
+
+
+def test_unit_and_bit_cells_unchanged():
+    text = (ROOT / "circuits/mpd_trim_dac.sp").read_text()
+    unit = re.search(r"^\.subckt mpd_trim_dac_cell .*?^\.ends", text, re.M | re.S).group(0)
+    assert "xmu src vbp vdd vdd sg13_lv_pmos w=0.5u l=8.45u ng=1" in unit
+    assert unit.count("w=0.5u l=0.3u ng=1") == 2
+    assert len(re.findall(r"^xb\d_\d+ ", text, re.M)) == 63

@@ -8,21 +8,35 @@ ROOT = Path(__file__).resolve().parents[1]
 PORT_NETS = {"vdd": "vdd", "vss": "0", "pd": "pd", "vref": "vref_in", "ibias": "ibias", "out": "out",
              "clk": "clk", "trim_en": "trim_en", "cmp": "cmp",
              **{f"code{bit}": f"code{bit}" for bit in range(6)}}
+HEADROOM_NETS = {**PORT_NETS, "vref": "vref"}
 
 
-def channel_instances(text):
-    """Instances inside the mpd_channel subcircuit, nets named as the loop bench names them."""
+def subckt_instances(text, name, port_nets):
+    """Instances inside one subcircuit, with its ports renamed through port_nets."""
     lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt mpd_channel"))
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(f".subckt {name} "))
     end = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends") and i > start)
     ports = lines[start].split()[2:]
-    assert set(ports) == set(PORT_NETS), f"mpd_channel ports changed: {ports}"
+    assert set(ports) == set(port_nets), f"{name} ports changed: {ports}"
     instances = {}
     for line in lines[start + 1:end]:
         fields = line.split("$")[0].split()
         if not fields or not fields[0].lower().startswith("x"):
             continue
-        instances[fields[0]] = [PORT_NETS.get(field, field) for field in fields[1:]]
+        instances[fields[0]] = [port_nets.get(field, field) for field in fields[1:]]
+    return instances
+
+
+def channel_instances(text, port_nets=PORT_NETS):
+    return subckt_instances(text, "mpd_channel", port_nets)
+
+
+def with_core_expanded(instances, core_text):
+    """The channel's core instance replaced by the op-amp and DAC that mpd_core holds."""
+    core_nets = instances.pop("xcore")[:-1]
+    core_ports = core_text.splitlines()[0].split()[2:]
+    inside = subckt_instances(core_text, "mpd_core", dict(zip(core_ports, core_nets)))
+    instances.update(inside)
     return instances
 
 
@@ -44,8 +58,10 @@ def loop_instances(text, names):
     return instances
 
 
-def differences(channel_text, loop_text):
-    channel = channel_instances(channel_text)
+def differences(channel_text, loop_text, core_text=None):
+    channel = channel_instances(channel_text, HEADROOM_NETS if core_text else PORT_NETS)
+    if core_text:
+        channel = with_core_expanded(channel, core_text)
     loop = loop_instances(loop_text, set(channel))
     found = []
     for name, fields in channel.items():
@@ -62,6 +78,17 @@ def read(path):
 
 def test_loop_bench_rebuilds_the_channel():
     assert differences(read("circuits/mpd_channel.sp"), read("benches/loop.sp")) == []
+
+
+def test_headroom_bench_rebuilds_the_channel_with_the_schematic_core():
+    assert differences(read("circuits/mpd_channel.sp"), read("benches/headroom.sp"),
+                       read("circuits/mpd_core.sp")) == []
+
+
+def test_headroom_dac_on_swapped_loads_is_found():
+    headroom = read("benches/headroom.sp").replace("xdac vdd 0 ld_a ld_b", "xdac vdd 0 ld_b ld_a")
+    found = differences(read("circuits/mpd_channel.sp"), headroom, read("circuits/mpd_core.sp"))
+    assert len(found) == 1 and found[0].startswith("xdac")
 
 
 def test_dropped_feedback_cell_is_found():

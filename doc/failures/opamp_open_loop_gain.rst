@@ -54,9 +54,47 @@ loop`` on working copies of the op-amp):
    67.8 dB at tt.
 #. M6 at 50 um instead of 60 um, for a higher Vgs6: 63.9 dB at fast, 66.7 dB at tt.
 
+The saturation-margin attempts (doc/failures/opamp_saturation_margin.rst) were run on the same
+loop bench, with 3 pF, on working copies under build/h1 (``signoff sim build/h1/h1.toml loop
+--corner C``). a0_db at tt, slow and fast:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - tt
+     - slow
+     - fast
+   * - M6 at 45 um / 0.13 um
+     - 57.5
+     - 57.8
+     - 57.7
+   * - stacked-diode mirror
+     - 66.3
+     - 57.6
+     - 62.3
+   * - level shifts into the mirror gate and into M6, cascodes saturated
+     - 58.0
+     - 57.2
+     - 57.4
+
+The last one is the telling case. With every device of the load stack saturated at fast, the
+gain fell rather than rose, because the first-stage output moved up by the shift and M2's Vsd
+fell from 0.30 V to about 0.18 V. The input device's output resistance, not the cascode, sets
+the first stage, and a saturated cascode buys nothing once M2 nears its own vdss. With the
+shift cut to about 30 mV (M2 within 25 mV of its first-cut margin) the gain at fast was
+61.1 dB, still below the first cut, so the added sinks and resistors also cost about 2.5 dB.
+An input pair of 240 um / 2 um in the level-shifted design raised the gain by only 1.3 dB
+(59.2 dB at tt, 58.7 dB at fast) and took the phase margin at fast with 3 pF to 50.5 degrees.
+
+At the crossing corners the first cut gives 63.1 dB (ff, 85 C, 1.08 V), 64.6 dB (ss, 85 C,
+1.08 V, wcs), 67.6 dB (ss with bcs passives) and 63.7 dB (ff with wcs passives), from ``make
+crossings`` (doc/crossings.rst).
+
 Fix
 ---
 
-None yet. The row stays in signoff/pending with 63.7 dB. A topology that gives the first stage
-more gain without taking Vgs6's headroom (a gain-boosted cascode, or a level shift between the
-first stage and M6) is the next step.
+None yet. The row stays in signoff/pending with 63.7 dB. The gain needs more output resistance
+on the input-device side of the first stage (a cascode on the pair, which needs headroom that
+the tail does not have at ff and 85 C) and a second stage that does not rest an NMOS common
+source at 0.2 V.
