@@ -27,11 +27,4 @@ xm7 out vbp vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20       $ 200 uA from vbp, sa
 xrz ld_b cz vss rppd w=1u l=10u                            $ about 2.6 kOhm, puts the zero in the left half-plane near 20 MHz for phase margin at 85 C
 xcc cz out cap_cmim w=45u l=45u                            $ about 3 pF, GBW near 16 MHz at tt
 
-* WIRE LOADS
-xwa ld_a vss cparasitic c=20f
-xwb ld_b vss cparasitic c=25f
-xwt tail vss cparasitic c=30f
-xwo out vss cparasitic c=40f
-xwz cz vss cparasitic c=5f
-
 .ends mpd_opamp

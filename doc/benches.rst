@@ -31,6 +31,17 @@ source. Only the dark current flows. We read:
   resistor's noise is a current at the summing node, so its input-referred share is its own
   current noise, thermal plus any flicker from the dark current.
 
+The same run then repeats ``.noise`` with the reference and the supply made noisy, for
+``in_rms_supply_na``. vref and vdd each have a voltage-controlled source in series whose control
+is the thermal noise of a lone 1 MOhm resistor, and the control block sets each gain from the
+corner's temperature so that the source adds a white density of ``vref_noise_nv`` (10 nV/rtHz)
+and ``vdd_noise_nv`` (100 nV/rtHz). Both gains stay at zero for the first run, so ``in_rms_na``
+is the channel's own noise. ``vref_share_na`` and ``vdd_share_na`` are the two generators' shares.
+tests/test_noise_generators.py runs the deck's own generator lines at -40, 27 and 85 C and checks
+that they give the stated density, and that a doubled density is seen. ``make noise-density``
+sweeps each density with the other at zero at the fast corner and writes
+doc/noise_vs_density.csv.
+
 The units of the integrated figure and the thermal noise of the OSDI rppd model are checked
 on a lone resistor by tests/test_noise_units.py: a 25 kOhm rppd and an ideal 10 kOhm resistor
 each give sqrt(4kT/R B) at 27 C within 0.2 %. KLU must stay off because it breaks ``.noise``.
@@ -54,9 +65,10 @@ Loop (benches/loop.sp)
 
 The loop gain is taken at the op-amp's sensing gate with Tian's probe (Striving for small-signal
 stability, IEEE Circuits and Devices Magazine, 2001). The sensing gate is inside mpd_channel, so
-the deck builds the loop from mpd_bias, the two mpd_tgate with their sg13g2_inv_1, mpd_core, Rf
-(rppd, 2 um by 193 um), Cf (cap_cmim, 36 um by 36 um), mpd_midrail and mpd_latch, connected
-exactly as in mpd_channel.sp, with the same wire loads. The probe sits between the summing-node
+the deck builds the loop from mpd_bias, the two mpd_tgate with their sg13g2_inv_1, mpd_core,
+mpd_feedback (Rf and Cf), mpd_midrail and mpd_latch, connected exactly as in mpd_channel.sp,
+with the same wire loads. tests/test_loop_netlist.py checks that the two instance lists agree
+apart from the probe's split of the sensing gate. The probe sits between the summing-node
 gate's output (sg_tg) and the op-amp's inn (sg, which also carries the reference gate and the
 wire load).
 
@@ -100,133 +112,19 @@ from a transient. vsup and vdd_logic ramp from 0 to {vdd} in 10 us and the run l
 with the clock stopped. ``idd_ma`` is the average of the current out of vsup over the last
 20 us. It includes the 10 uA bias current, which the channel draws from vdd through iib.
 
+Headroom (benches/headroom.sp)
+------------------------------
+
+The operating point at rest and with 28 uA of photocurrent. The device probes need the
+schematic's device names, which the extracted core does not keep, so the deck builds the channel
+from its cells with mpd_opamp and mpd_trim_dac in place of mpd_core (held to mpd_channel.sp by
+tests/test_loop_netlist.py). ``sat_margin_mv`` is the least Vds - Vdsat (the model's vdss) over
+M1, M2, M5, M3, M4, Mc3, Mc4, M6 and M7 at both points. tests/test_headroom_margin.py checks the
+deck's own picking of the worst device and point, in both orders, and that a missing margin
+withholds the figure.
+
 Results
 -------
 
-All figures are from the schematic at the tt, slow and fast corners. The ac and loop figures
-are from ``signoff run signoff/mpd_tia.toml``, made after Rz was raised to 2.6 kOhm. The others
-are from runs of the same decks with the same cells before that change, which does not move
-them: the noise figures agree with the full run to the digits shown, and the dc and supply
-figures are DC or idle values.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench, figure
-     - Cpd
-     - tt
-     - slow
-     - fast
-     - Limit
-   * - noise, in_rms_na (nA rms)
-     - 1.5 pF
-     - 1.449
-     - 1.201
-     - 1.688
-     - at most 2.5
-   * - noise, in_rms_na (nA rms)
-     - 3 pF
-     - 1.521
-     - 1.263
-     - 1.767
-     - at most 2.5
-   * - noise, rf_rms_na (nA rms)
-     - 3 pF
-     - 1.151
-     - 0.973
-     - 1.317
-     -
-   * - noise, spot_1k_pa (pA/rtHz)
-     - 3 pF
-     - 3.14
-     - 2.59
-     - 3.67
-     -
-   * - noise, spot_1meg_pa (pA/rtHz)
-     - 3 pF
-     - 1.04
-     - 0.86
-     - 1.21
-     -
-   * - ac, bw_mhz
-     - 1.5 pF
-     - 3.68
-     - 2.96
-     - 4.78
-     - at least 2
-   * - ac, bw_mhz
-     - 3 pF
-     - 3.89
-     - 3.11
-     - 4.99
-     - at least 2
-   * - ac, peaking_db
-     - both
-     - 0
-     - 0
-     - 0
-     - at most 1.999
-   * - loop, pm_deg
-     - 1.5 pF
-     - 80.5
-     - 91.7
-     - 69.8
-     - at least 55
-   * - loop, pm_deg
-     - 3 pF
-     - 75.0
-     - 85.9
-     - 64.4
-     - at least 55
-   * - loop, f_unity_mhz
-     - 3 pF
-     - 7.61
-     - 8.90
-     - 6.96
-     -
-   * - loop, a0_rest_db (out at 0.2 V)
-     -
-     - 67.3
-     - 67.6
-     - 63.7
-     -
-   * - loop, a0_mid_db (out at vdd/2)
-     -
-     - 71.0
-     - 70.4
-     - 66.1
-     -
-   * - dc, transimpedance_kohm
-     - 3 pF
-     - 24.966
-     - 27.198
-     - 22.714
-     -
-   * - dc, nonlinearity_pct
-     - 3 pF
-     - 0.0015
-     - 0.0011
-     - 0.0022
-     - at most 0.2
-   * - dc, swing_v
-     - 3 pF
-     - 1.184
-     - 1.070
-     - 1.256
-     - at least 0.9
-   * - supply, idd_ma
-     - 3 pF
-     - 0.278
-     - 0.273
-     - 0.282
-     - at most 0.62 (tt)
-
-Notes on these results:
-
-- The phase margin is lowest at the fast corner with 3 pF. It was 55.1 degrees with the first
-  Rz of 1.1 kOhm, and is 64.4 degrees with 2.6 kOhm.
-- The open-loop gain is below the 70 dB that the trim residual budget assumes, at every corner
-  with the output at 0.2 V and at the fast corner at vdd/2 (doc/failures/opamp_open_loop_gain.rst).
-- The feedback resistor gives 1.15 of the 1.52 nA rms at tt with 3 pF, about 57 % of the noise
-  power, and a similar share at the other corners. Flicker dominates the 1 kHz spot figure,
-  which is four times the resistor's 0.81 pA/rtHz.
+The figures of every row, with the run and the view (schematic or extracted) that made them,
+are in the README's results table.

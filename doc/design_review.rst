@@ -4,9 +4,11 @@ Design review
 The plan was reviewed twice before design work, by reading it against the
 specification and the kit's model cards. Nothing was simulated in either
 review. The first review found R1 to R12, the second two cases about what the
-rows leave unjudged (S1, S2). The table keeps each failing case, its severity,
-the fix taken and the run that covers it. A fix that could not be completed
-in the first cut is stated as such, and its row is in signoff/pending.
+rows leave unjudged (S1, S2). The first cut of the whole channel was then
+read as a designer would and probed by single-bench runs, which found D1 to
+D6. The table keeps each failing case, its severity, the fix taken and the
+run that covers it. A fix that could not be completed is stated as such, and
+its row is in signoff/pending.
 
 Findings
 --------
@@ -113,8 +115,61 @@ Findings
      - Noise, bandwidth, peaking and the model's agreement are judged on the
        schematic only, so layout parasitics can move them unseen.
      - serious
-     - Not built yet. The analog configuration of mpd_core must run the
-       noise, ac and model benches with the extracted core inside the
-       channel, at all three corners and both Cpd values, with the same
-       limits.
-     - pending: mpd_core layout and its configuration
+     - mpd_core is drawn (doc/layout.rst). signoff/mpd_tia.toml lists it
+       with its layout, so every row of the channel runs on the extracted
+       core. signoff/mpd_core.toml holds its DRC, LVS and input_noise with
+       the extracted core inside the channel. The model's agreement is not
+       built yet.
+     - every row of signoff/mpd_tia.toml; signoff/mpd_core.toml
+   * - D1
+     - Load stack at ff, 85 C: Vds3 0.157 V against Vdsat3 0.170 V, the
+       output cascode 0.105 V against 0.142 V, Mc3 0.054 V against 0.146 V.
+       Two NMOS saturation voltages do not fit under Vgs3 or Vgs6.
+     - serious
+     - Not fixed in the op-amp. Three recorded redesigns (M6 at 0.13 um, a
+       stacked-diode mirror, level shifts into the mirror gate and M6) either
+       left the stack short or saturated it at the cost of M2's output
+       resistance, 6 to 10 dB of gain and phase margin
+       (doc/failures/opamp_saturation_margin.rst). The trim shift that the
+       low gain causes is carried instead by the half-step cell, which now
+       steers into ld_a, so every trimmed sample lies within 0.25 mV at tt,
+       slow, fast and the crossings (doc/crossings.rst).
+     - saturation_margin (out of reach, -3.1 mV best), offset_trimmed,
+       channel_offset
+   * - D2
+     - 22 nV/rtHz on vref or 400 nV/rtHz on vdd takes the input noise at
+       fast with 3 pF to about 2.5 nA, and the noise bench had both
+       noiseless.
+     - serious
+     - The noise bench adds a resistor's thermal noise through a controlled
+       source on vref and on vdd, sized to 10 and 100 nV/rtHz at the
+       corner's temperature. No filter on vref is added, because the row
+       holds without one. ``make noise-density`` records the noise against
+       each density at fast in doc/noise_vs_density.csv.
+     - input_noise_supply; tests/test_noise_generators.py
+   * - D3
+     - fuse_code is taken only on a clock edge, so a power-up fuse load with
+       the clock stopped leaves code 100000.
+     - serious
+     - Not fixed yet; listed in signoff/pending.
+     - pending: fuse_load
+   * - D4
+     - The loop bench typed Rf and Cf a second time.
+     - minor
+     - Rf and Cf are the cell mpd_feedback, used by mpd_channel and by the
+       loop bench. The headroom bench, which rebuilds the channel around the
+       schematic op-amp, is held to the same netlist.
+     - tests/test_loop_netlist.py
+   * - D5
+     - The block benches ran in no row.
+     - minor
+     - Project rows at tt, slow and fast: bias_tail_current, dac_step,
+       dac_monotonic, latch_decisions, latch_offset, midrail_level,
+       midrail_settle, tgate_ron, saturation_margin.
+     - signoff/mpd_tia.toml
+   * - D6
+     - Crossing runs kept the cold corner's dark current at 85 C.
+     - minor
+     - Each crossing corner carries the dark current of its temperature in
+       its params.
+     - crossings/mpd_tia_crossings.toml, doc/crossings.rst

@@ -45,11 +45,6 @@ def netlist():
     lines.append("xhalf vdd vbp vss ld_a half half_n mpd_trim_dac_cell")
 
     lines.append("")
-    lines.append("* WIRE LOADS")
-    lines.append("xw1 ld_a vss cparasitic c=20f")
-    lines.append("xw2 ld_b vss cparasitic c=20f")
-    lines.append("xw3 vbp vss cparasitic c=20f")
-    lines.append("")
     lines.append(".ends mpd_trim_dac")
     return "\n".join(lines) + "\n"
 
