@@ -165,12 +165,14 @@ and 1.027 V, so the channel still converts to full scale.
 Trim
 ----
 
-The configured trim bench stops at every crossing with "unknown subckt:
-xchan.xfb out pd 0 mpd_feedback", because its cell list in
-signoff/mpd_tia.toml does not carry the mpd_feedback cell. The figures below
-come from the same bench and corners through a configuration that differs
-only in that list (``signoff sim build/h1/h1x.toml trim --corner
-ff_hot_low,ss_hot_low,ss_bcs,ff_wcs --samples 30 -j 2``, 30 samples a corner).
+The figures below are from the schematic, 30 samples a corner, and were
+taken while the trim bench's cell list in signoff/mpd_tia.toml still lacked
+the mpd_feedback cell, so that the configured bench stopped with "unknown
+subckt". They come from the same bench and corners through a scratch
+configuration that differed only in that list (``signoff sim
+build/h1/h1x.toml trim --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs
+--samples 30 -j 2``). The list is mended since, and ``make crossings`` runs
+the configured bench.
 
 .. list-table::
    :header-rows: 1

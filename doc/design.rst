@@ -261,12 +261,14 @@ first and went the wrong way (doc/failures/trim_half_step_sign.rst).
      - 7.09 to 8.43
 
 Every sample lies within 0.25 mV. The first-cut column is from ``signoff
-run``. The other runs used a configuration that is signoff/mpd_tia.toml with
-mpd_feedback added to the trim bench's cells, because the configured trim
-bench does not list that cell yet and stops (``signoff sim
+run``. The other runs are on the schematic and used a scratch configuration
+that was signoff/mpd_tia.toml with mpd_feedback added to the trim bench's
+cells, which the configured bench then lacked (``signoff sim
 build/h1/h1.toml trim --corner C --samples 30 -j 2``, and the crossing
 corners of doc/crossings.rst added to it). The unit cell and the 63 bit cells
-are unchanged.
+are unchanged. With the list mended and the drawn core in the channel,
+``signoff sim signoff/mpd_tia.toml trim --corner fast --samples 30`` gives
+-0.166 to 0.095 mV on the extracted core.
 
 Noise budget
 ------------

@@ -10,8 +10,9 @@ check. ``make layout-png`` draws doc/mpd_core_layout.png.
 
 The device sizes sit in one table at the top of the script. Every run compares that table
 with circuits/mpd_opamp.sp (nets, W, L, fingers, Rz and Cc) and stops with a list of the
-differences, so a resized netlist can't be drawn with old sizes. The trim DAC comes from
-``draw_trim_dac()`` in layout/mpd_trim_dac.py, which returns the cell and its port boxes.
+differences, so a resized netlist can't be drawn with old sizes. The trim DAC is drawn by
+``draw_trim_dac()`` in the same script, which reads circuits/mpd_trim_dac.sp on every run,
+stops on any line it cannot draw, and returns the cell and its port boxes.
 
 .. image:: mpd_core_layout.png
    :width: 60%
@@ -58,6 +59,39 @@ track runs over every horizontal bar. No point of a row is more than about 10 um
 bar, against the 20 um of LU.a and LU.b. Both n-wells are at vdd, as are the bulks of every
 PMOS in the schematic.
 
+Trim DAC
+--------
+
+A unit cell is an upright current source (0.5 um by 8.45 um) above its two switches, which
+share their middle diffusion. The 64 units stand in two rows of 32 on a 2.5 um pitch. The rows
+face each other across one channel of 14 Metal2 gate tracks, and the current sources lie on
+the outer side of each row, next to an n-tap strip.
+
+Each bit is placed a pair at a time, the two cells of a pair mirrored about the centre of the
+array. The largest bit goes first, and each pair goes where its bit is least crowded, so the
+centroids of bits 5 to 1 sit exactly at the centre and every bit spans the array. The lone LSB
+cell and the half-step cell share the central pair. The two rows are mirror images of each
+other, so every mirrored pair holds one current source of each current direction. A column of
+full dummy cells closes both ends of the rows, and a row of current-source dummies lies beyond
+the outer tie strips. Every dummy has all its terminals on vdd, so LVS drops it.
+
+An ntap1 ring closes the n-well, and a ptap1 ring at vss surrounds the block. The seven kit
+inverters (sg13g2_inv_1, read from the kit's standard-cell GDS) sit in the lower right corner
+with their own taps. In each row ld_a and ld_b take the outer of the three output tracks, so
+the two loads never run side by side.
+
+========= ======= ===================================
+DAC port  Metal   Place
+========= ======= ===================================
+vbp       Metal3  top edge
+ld_a      Metal3  top edge
+ld_b      Metal3  top edge
+vdd       Metal2  top edge, left corner
+b5 to b0  Metal3  bottom edge, right corner
+half      Metal3  bottom edge, right corner
+vss       Metal1  substrate-tie ring, lower left corner
+========= ======= ===================================
+
 Trim DAC connection
 -------------------
 
@@ -85,30 +119,31 @@ its spines.
 Checks
 ------
 
-The checks ran on scratch analog configurations under build/l1 (not committed), with the
-three corners of signoff/mpd_core.limits.toml and one ``[[cell]]`` each. Their schematics
-are copies of circuits/mpd_opamp.sp and circuits/mpd_trim_dac.sp without the cparasitic wire
-loads, because those ideal elements have no drawn counterpart.
+``signoff run signoff/mpd_core.toml`` holds the drawn core to the kit's DRC deck, an LVS match
+against circuits/mpd_core.sp with its children, and the input_noise row with the extracted core
+inside the channel. Its results are in the README. While the two parts were drawn, each was
+checked alone in a scratch analog configuration (not committed), against a copy of its schematic
+without the cparasitic wire loads, which are gone from the committed schematics now that the
+extracted netlist carries the wiring.
 
-============================================================== ==================================
-Run                                                            Result
-============================================================== ==================================
-``signoff run build/l1/opamp.toml --only drc,lvs,pex``         mpd_opamp: DRC 0 errors,
-                                                               LVS match, 13676 um2
-``signoff run build/l1/core.toml --only drc,lvs,pex``          mpd_core with the DAC: DRC 0
-                                                               errors, LVS match (233 devices,
-                                                               92 nets), 23279 um2
-============================================================== ==================================
+========================================= ====================================================
+Run                                       Result
+========================================= ====================================================
+mpd_opamp alone, drc, lvs, pex            DRC 0 errors, LVS match, 13676 um2
+mpd_trim_dac alone, drc, lvs, pex         DRC 0 errors, LVS match (206 devices, 12 ports),
+                                          6298 um2
+``signoff run signoff/mpd_core.toml``     SIGNOFF PASS: DRC 0 errors, LVS match, pex,
+                                          input_noise 1.52 nA rms at tt with 3 pF (extracted),
+                                          23279 um2
+========================================= ====================================================
 
 signoff does not run antenna rules, so we ran the kit's antenna deck on its own with
 ``python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 --path=build/layout/mpd_core.gds --topcell=mpd_core --antenna_only``, which reports no
-violations. Density rules were not run, and the noise row of signoff/mpd_core.limits.toml
-has not been run on the extracted core.
+violations. Density rules were not run.
 
-The extraction gives more wiring capacitance than the schematic's wire loads. The table sums
-every capacitor on each net in the netlists that the two runs above extract
-(build/signoff/opamp/netlists/mpd_opamp.spice and build/signoff/core/netlists/mpd_core.spice).
+The extraction gives more wiring capacitance than the schematic's old wire loads. The table
+sums every capacitor on each net in the extracted netlists of the op-amp alone and of mpd_core.
 In mpd_core the DAC's own wiring adds to ld_a, ld_b and vbp.
 
 ====== ========================= ================== =================
@@ -123,3 +158,28 @@ inn    none                      61                 61
 inp    none                      61                 61
 vbp    20 (DAC)                  31                 151
 ====== ========================= ================== =================
+
+Own rule checks
+---------------
+
+layout/rule_checks.py measures two of the kit's rules on the GDS, flattened under its top cell,
+and ``make rule-checks`` runs it on build/layout/mpd_core.gds (CI runs it with ``make test``).
+For LU.b, N+ is Activ (1/0) without pSD (14/0) outside NWell (31/0), and a substrate tie is Activ
+with pSD outside NWell. Every part of the N+ farther than 20 um from a tie is reported, where the
+kit's deck flags only whole N+ shapes that miss its sized ties. For the spacing rules, we keep the
+parts of each metal wider than the limit, by an opening of half the width, and measure the space
+from every line to those parts over a parallel run above the limit, including notches inside one
+polygon. The script prints each violation with its box in um and a count for each rule, ends
+with a summary line, and exits with 1 on any violation. It exits with 2 when the file, the top
+cell, Activ, pSD or Metal1 is missing, or when there is N+ but no substrate tie at all.
+tests/test_rule_checks.py draws its own layouts, 5 nm inside and outside each limit with the
+narrow line on all four sides, LU.b cases on both sides and on a diagonal, and missing inputs.
+
+===== ================ ===================== =============== ==========
+Rule  Layer            Line wider than (um)  Run above (um)  Space (um)
+===== ================ ===================== =============== ==========
+M1.e  Metal1           0.3                   1               0.22
+M2.e  Metal2 to 5      0.39                  1               0.24
+M1.f  Metal1 to 5      10                    10              0.6
+TM2.b TopMetal2        5                     50              5
+===== ================ ===================== =============== ==========
