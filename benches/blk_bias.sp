@@ -1,4 +1,5 @@
 blk_bias: bias mirror driving a 35 um tail load
+.include circuits/mpd_bias.sp
 .option method=gear reltol=1e-4
 
 * SUPPLY AND BIAS

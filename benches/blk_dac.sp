@@ -1,4 +1,8 @@
 blk_dac: trim DAC code sweep into held loads
+* The DAC is drawn inside mpd_core, whose extracted netlist is flat, so this
+* block bench holds the DAC's schematic.
+.include circuits/mpd_bias.sp
+.include circuits/mpd_trim_dac.sp
 .option method=gear reltol=1e-4
 
 * SUPPLY AND BIAS

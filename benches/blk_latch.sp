@@ -1,4 +1,5 @@
 mpd_latch decision, delay, offset and idle current
+.include circuits/mpd_latch.sp
 
 * SUPPLIES
 vlatch vdd 0 {vdd}

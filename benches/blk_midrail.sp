@@ -1,4 +1,6 @@
 blk_midrail: mid-rail reference settling into the trim latch
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
 .option method=gear reltol=1e-4
 
 * SUPPLY

@@ -1,4 +1,5 @@
 mpd_trim_sar in d_cosim searching an R-2R ladder through mpd_latch
+.include circuits/mpd_latch.sp
 
 * SUPPLY
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 blk_tgate: transmission gate on-resistance, leakage and capacitance
+.include circuits/mpd_tgate.sp
 .option method=gear reltol=1e-4
 
 * SUPPLY
