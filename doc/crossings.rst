@@ -49,8 +49,12 @@ either misses a row, which both do today:
     signoff sim crossings/mpd_tia_crossings.toml blk_bias blk_tgate blk_midrail blk_dac blk_latch headroom loop --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs -j 2 --out build/crossings/blocks
     signoff sim crossings/mpd_tia_crossings.toml trim --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs --samples 30 -j 2 --out build/crossings/trim
 
-Every figure below is from the schematic, with the first-cut op-amp and the
-trim DAC whose half-step cell steers into ld_a.
+Every figure below is from the last run of ``make crossings``, after the core
+was drawn, with the first-cut op-amp and the trim DAC whose half-step cell
+steers into ld_a. The loop and trim benches simulate the channel with the
+extracted mpd_core. The block benches and the headroom bench hold
+schematics (doc/benches.rst), and the dc runs further down are from the
+schematic before the core was drawn.
 
 Block benches
 -------------
@@ -138,10 +142,10 @@ Block benches
      - 63.7, missed
    * - phase_margin, 1.5 / 3 pF (loop.pm_deg)
      - at least 55
-     - 69.1 / 63.8
-     - 81.1 / 75.6
-     - 78.2 / 72.9
-     - 82.0 / 76.4
+     - 68.0 / 62.8
+     - 80.0 / 74.6
+     - 77.1 / 71.9
+     - 80.9 / 75.5
 
 The bias, gate, mid-rail and latch blocks hold their rows at every crossing.
 Three rows are missed:
@@ -165,14 +169,7 @@ and 1.027 V, so the channel still converts to full scale.
 Trim
 ----
 
-The figures below are from the schematic, 30 samples a corner, and were
-taken while the trim bench's cell list in signoff/mpd_tia.toml still lacked
-the mpd_feedback cell, so that the configured bench stopped with "unknown
-subckt". They come from the same bench and corners through a scratch
-configuration that differed only in that list (``signoff sim
-build/h1/h1x.toml trim --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs
---samples 30 -j 2``). The list is mended since, and ``make crossings`` runs
-the configured bench.
+30 samples a corner, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -185,23 +182,26 @@ the configured bench.
      - ff_wcs
    * - offset_trimmed (mV)
      - -0.4 to 0.4
-     - -0.218 to 0.049
-     - -0.231 to 0.029
-     - -0.185 to 0.017
-     - -0.182 to 0.089
+     - -0.232 to 0.048
+     - -0.208 to 0.016
+     - -0.166 to 0.011
+     - -0.166 to 0.095
    * - trim_range (mV)
      - at least 0
-     - 7.22 to 8.56
-     - 6.17 to 7.51
-     - 4.69 to 6.01
-     - 7.09 to 8.43
+     - 7.38 to 8.85
+     - 6.31 to 7.52
+     - 4.85 to 6.07
+     - 7.25 to 8.71
    * - offset_untrimmed (mV)
      - reported
-     - 0.43 to 1.72
-     - 0.16 to 1.44
-     - 0.07 to 1.37
-     - 0.40 to 1.68
+     - 0.21 to 1.59
+     - -0.05 to 1.34
+     - -0.17 to 1.27
+     - 0.17 to 1.55
 
-Every trimmed sample lies within 0.25 mV at every crossing. The ss_bcs and
+Every trimmed sample lies within 0.24 mV at every crossing. The ss_bcs and
 ff_wcs figures match those of slow and fast to the printed digits, since the
-passives do not enter the DC offset.
+passives do not enter the DC offset. Before the core was drawn, the same
+bench on the schematic (through a scratch configuration, because the
+configured trim bench then lacked the mpd_feedback cell) gave trimmed offsets
+within 0.25 mV at every crossing.
