@@ -29,9 +29,10 @@ Findings
      - Headroom derived at the four DC points (ss and ff, -40 and 85 C,
        1.08 V) with the long-L loads and the L = 1 um pair. In this kit Vsd1
        keeps 0.20 V or more above 4Ut + 10 mV at all four, so the pair is not
-       binding. What binds at ff and 85 C is the load cascode under the first
-       stage's output, which Vgs6 must clear (doc/design.rst).
-     - headroom bench at the four points, recorded in doc/design.rst
+       binding. What binds at ff and 85 C is the load stack under Vgs3 and
+       Vgs6 (D1 below, doc/design.rst).
+     - saturation_margin (headroom bench at tt, slow and fast, M1 and M2
+       included, doc/design.rst) and the crossing runs (doc/crossings.rst)
    * - R2
      - Trim residual at the fast corner: a truncating search plus
        (VDD/2 - 0.2 V)/A0 exceeds 0.4 mV.
