@@ -20,7 +20,7 @@ stops on any line it cannot draw, and returns the cell and its port boxes.
 Floorplan
 ---------
 
-The op-amp is 131.7 um by 103.8 um and the whole core 138.1 um by 168.6 um. From the bottom
+The op-amp is 131.7 um by 103.8 um and the whole core 138.1 um by 167.3 um. From the bottom
 of the op-amp up:
 
 - the NMOS block in one p-tap ring, with the loads M3/M4 in the lower row and the cascode
@@ -62,7 +62,7 @@ PMOS in the schematic.
 Trim DAC
 --------
 
-A unit cell is an upright current source (0.5 um by 8.45 um) above its two switches, which
+A unit cell is an upright current source (0.5 um by 8.13 um) above its two switches, which
 share their middle diffusion. The 64 units stand in two rows of 32 on a 2.5 um pitch. The rows
 face each other across one channel of 14 Metal2 gate tracks, and the current sources lie on
 the outer side of each row, next to an n-tap strip.
@@ -133,8 +133,8 @@ mpd_opamp alone, drc, lvs, pex            DRC 0 errors, LVS match, 13676 um2
 mpd_trim_dac alone, drc, lvs, pex         DRC 0 errors, LVS match (206 devices, 12 ports),
                                           6298 um2
 ``signoff run signoff/mpd_core.toml``     SIGNOFF PASS: DRC 0 errors, LVS match, pex,
-                                          input_noise 1.52 nA rms at tt with 3 pF (extracted),
-                                          23279 um2
+                                          input_noise at most 1.77 nA rms (extracted),
+                                          23102 um2
 ========================================= ====================================================
 
 signoff does not run antenna rules, so we ran the kit's antenna deck on its own with

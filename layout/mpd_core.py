@@ -457,7 +457,7 @@ DAC_PITCH = 2.5        # unit cell pitch in x
 DAC_SHIFT = 1.25       # x offset of the mirrored rows, so that the gate leads of two facing rows interleave
 DAC_TRACK = 0.42       # Metal2 and Metal3 track pitch
 DAC_YB = 0.55          # switch Activ above the gate pads
-DAC_SIZES = {"xmu": ("0.5u", "8.45u"), "xma": ("0.5u", "0.3u"), "xmb": ("0.5u", "0.3u")}   # w, l of the unit cell
+DAC_SIZES = {"xmu": ("0.5u", "8.13u"), "xma": ("0.5u", "0.3u"), "xmb": ("0.5u", "0.3u")}   # w, l of the unit cell
 
 
 # DAC_NETLIST

@@ -3,7 +3,7 @@ import argparse
 from pathlib import Path
 
 BITS = 6
-UNIT = {"w": "0.5u", "l": "8.45u"}
+UNIT = {"w": "0.5u", "l": "8.13u"}
 SWITCH = {"w": "0.5u", "l": "0.3u"}
 
 HEADER = """\

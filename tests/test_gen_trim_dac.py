@@ -31,6 +31,6 @@ def test_half_step_cell_is_one_unit_into_ld_a_in_trim():
 def test_unit_and_bit_cells_unchanged():
     text = (ROOT / "circuits/mpd_trim_dac.sp").read_text()
     unit = re.search(r"^\.subckt mpd_trim_dac_cell .*?^\.ends", text, re.M | re.S).group(0)
-    assert "xmu src vbp vdd vdd sg13_lv_pmos w=0.5u l=8.45u ng=1" in unit
+    assert "xmu src vbp vdd vdd sg13_lv_pmos w=0.5u l=8.13u ng=1" in unit
     assert unit.count("w=0.5u l=0.3u ng=1") == 2
     assert len(re.findall(r"^xb\d_\d+ ", text, re.M)) == 63

@@ -57,7 +57,7 @@ The op-amp core with its trim DAC (mpd_core) is drawn (doc/layout.rst). Both con
 | mpd_core input_noise, Cpd 1.5 / 3 pF (nA rms) | at most 2.5 | 1.45 / 1.52 | 1.20 / 1.26 | 1.69 / 1.77 | extracted core | met |
 | model_bandwidth, logic_bench, logic_route, logic_setup_slack, logic_hold_slack | | | | | | not built, pending |
 
-mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 23279 um2 (SIGNOFF PASS). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation. The planted faults that exist are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, and the DAC's bit 3 drawn onto the wrong loads fails LVS.
+mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 23102 um2 (SIGNOFF PASS). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation. The planted faults that exist are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, and the DAC's bit 3 drawn onto the wrong loads fails LVS.
 
 The offsets are after trim unless the row says untrimmed. The op-amp's open-loop gain is below the 70 dB that the trim budget asked for, and its load stack leaves saturation at ff and 85 C. Both rows are recorded as out of reach after three attempts each (doc/failures/opamp_saturation_margin.rst, doc/failures/opamp_open_loop_gain.rst). The shift of about one LSB that the low gain gives the trimmed offset is carried by the half-step cell, which now steers into ld_a, so every trimmed sample lies within 0.21 mV. With 10 nV/rtHz on vref and 100 nV/rtHz on vdd the noise stays at 2.0 nA at worst. doc/noise_vs_density.csv (`make noise-density`, fast, extracted core) gives the noise against each density. The channel reaches 2.5 nA with a little over 20 nV/rtHz on vref, or just under 400 nV/rtHz on vdd, alone.
 
