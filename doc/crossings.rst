@@ -50,8 +50,9 @@ either misses a row, which both do today:
     signoff sim crossings/mpd_tia_crossings.toml trim --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs --samples 30 -j 2 --out build/crossings/trim
 
 Every figure below is from the last run of ``make crossings``, after the core
-was drawn, with the first-cut op-amp and the trim DAC whose half-step cell
-steers into ld_a. The loop and trim benches simulate the channel with the
+was drawn, with the first-cut op-amp, the trim DAC whose half-step cell
+steers into ld_a, and its 8.13 um unit (doc/blocks_bias_dac.rst). With the
+first 8.45 um unit the step was 90.8 nA at ss_hot_low, below the row's 94 nA. The loop and trim benches simulate the channel with the
 extracted mpd_core. The block benches and the headroom bench hold
 schematics (doc/benches.rst), and the dc runs further down are from the
 schematic before the core was drawn.
@@ -100,10 +101,10 @@ Block benches
      - 3.19
    * - dac_step (blk_dac.step_na)
      - 94 to 115
-     - 109.7
-     - 90.8, missed
-     - 101.4
-     - 110.2
+     - 114.0
+     - 94.4
+     - 105.3
+     - 114.5
    * - dac_monotonic (blk_dac.min_step_lsb)
      - at least 0.5
      - 1.0
@@ -124,10 +125,10 @@ Block benches
      - 3.14
    * - saturation_margin (headroom.sat_margin_mv)
      - at least 30
-     - -92.1, missed
+     - -91.8, missed
      - -66.4, missed
-     - -5.3, missed
-     - -91.9, missed
+     - -5.5, missed
+     - -91.6, missed
    * - binding device (headroom)
      -
      - Mc3 at rest
@@ -148,12 +149,8 @@ Block benches
      - 80.9 / 75.5
 
 The bias, gate, mid-rail and latch blocks hold their rows at every crossing.
-Three rows are missed:
+Two rows are missed:
 
-- dac_step at ss_hot_low. The unit current falls to 45.4 nA (52 nA at tt), so
-  a step is 90.8 nA against 94. The trim itself still holds there (below),
-  because gm1 falls hot as well (379 uS in the headroom run), so a step is
-  still 0.24 mV at the input.
 - saturation_margin, and opamp_gain, at every crossing. Both are the op-amp's
   load stack and output stage, and both are missed at the fast corner too
   (doc/failures/opamp_saturation_margin.rst, doc/failures/
@@ -182,26 +179,26 @@ Trim
      - ff_wcs
    * - offset_trimmed (mV)
      - -0.4 to 0.4
-     - -0.232 to 0.048
-     - -0.208 to 0.016
-     - -0.166 to 0.011
-     - -0.166 to 0.095
+     - -0.235 to 0.051
+     - -0.210 to 0.014
+     - -0.167 to 0.015
+     - -0.198 to 0.094
    * - trim_range (mV)
      - at least 0
-     - 7.38 to 8.85
-     - 6.31 to 7.52
-     - 4.85 to 6.07
-     - 7.25 to 8.71
+     - 7.74 to 9.07
+     - 6.62 to 7.91
+     - 5.08 to 6.40
+     - 7.61 to 8.93
    * - offset_untrimmed (mV)
      - reported
-     - 0.21 to 1.59
-     - -0.05 to 1.34
-     - -0.17 to 1.27
-     - 0.17 to 1.55
+     - 0.26 to 1.64
+     - -0.01 to 1.38
+     - -0.11 to 1.30
+     - 0.23 to 1.61
 
-Every trimmed sample lies within 0.24 mV at every crossing. The ss_bcs and
-ff_wcs figures match those of slow and fast to the printed digits, since the
-passives do not enter the DC offset. Before the core was drawn, the same
+Every trimmed sample lies within 0.24 mV at every crossing. The passives
+barely enter the DC offset, so ss_bcs and ff_wcs lie close to slow and fast.
+Before the core was drawn, the same
 bench on the schematic (through a scratch configuration, because the
 configured trim bench then lacked the mpd_feedback cell) gave trimmed offsets
 within 0.25 mV at every crossing.
