@@ -36,7 +36,9 @@ xck ck ck_src vdd 0 sg13g2_inv_1
 xckl ckl ck vdd 0 sg13g2_inv_1
 
 * CONTROL PINS
-vrst rst_src 0 pwl(0 0 120u 0 120.005u {vdd})
+* rst_n rises and falls once before its release, because d_cosim passes no
+* falling edge for an input that is low from time 0, so the reset would never fire.
+vrst rst_src 0 pwl(0 0 104u 0 104.005u {vdd} 110u {vdd} 110.005u 0 120u 0 120.005u {vdd})
 rrst rst_src rst_n 1k
 vstart start_src 0 pwl(0 0 220u 0 220.005u {vdd} 300u {vdd} 300.005u 0)
 rstart start_src start 1k
