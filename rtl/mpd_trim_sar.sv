@@ -24,6 +24,8 @@ module mpd_trim_sar (
     localparam logic [5:0] MID_CODE = 6'b100000;
 
     state_t     state;
+    logic [5:0] code_q;
+    logic       done_q;
     logic [2:0] bit_index;
     logic [1:0] vote_count;
     logic [1:0] high_votes;
@@ -33,37 +35,41 @@ module mpd_trim_sar (
     // A third vote completes the majority when two of three are high.
     assign majority_high = (high_votes + {1'b0, cmp}) >= 2'd2;
 
-    // fuse_load opens the trim loop before the next edge, so the analog
-    // switches leave trim as soon as the pin rises.
+    // FUSE OVERRIDE
+    // fuse_load steers the pins without waiting for an edge, because the trim
+    // clock is normally stopped after power-up. An edge while it is high also
+    // stores fuse_code, so the load outlives the pin.
+    assign code    = fuse_load ? fuse_code : code_q;
+    assign done    = done_q & ~fuse_load;
     assign trim_en = searching & ~fuse_load;
 
     // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
-            code       <= MID_CODE;
+            code_q     <= MID_CODE;
             bit_index  <= 3'd5;
             vote_count <= 2'd0;
             high_votes <= 2'd0;
             searching  <= 1'b0;
-            done       <= 1'b0;
+            done_q     <= 1'b0;
         end else if (fuse_load) begin
             state      <= IDLE;
-            code       <= fuse_code;
+            code_q     <= fuse_code;
             bit_index  <= 3'd5;
             vote_count <= 2'd0;
             high_votes <= 2'd0;
             searching  <= 1'b0;
-            done       <= 1'b0;
+            done_q     <= 1'b0;
         end else begin
             case (state)
                 IDLE, FINISHED: begin
                     if (start) begin
                         state      <= SETTLE;
-                        code       <= MID_CODE;
+                        code_q     <= MID_CODE;
                         bit_index  <= 3'd5;
                         searching  <= 1'b1;
-                        done       <= 1'b0;
+                        done_q     <= 1'b0;
                     end
                 end
 
@@ -78,15 +84,15 @@ module mpd_trim_sar (
                         vote_count <= vote_count + 2'd1;
                         high_votes <= high_votes + {1'b0, cmp};
                     end else begin
-                        code[bit_index] <= ~majority_high;
+                        code_q[bit_index] <= ~majority_high;
                         if (bit_index != 3'd0) begin
-                            code[bit_index - 3'd1] <= 1'b1;
+                            code_q[bit_index - 3'd1] <= 1'b1;
                             bit_index <= bit_index - 3'd1;
                             state     <= SETTLE;
                         end else begin
                             state     <= FINISHED;
                             searching <= 1'b0;
-                            done      <= 1'b1;
+                            done_q    <= 1'b1;
                         end
                     end
                 end

@@ -8,6 +8,7 @@ module test_trim_sar;
     localparam int EDGES_PER_BIT = 4;     // trial and settle, then three votes
 
     logic       clk = 1'b0;
+    logic       clock_running = 1'b1;  // cleared to test the fuse load without edges
     logic       rst_n;
     logic       start = 1'b0;
     logic       fuse_load = 1'b0;
@@ -38,7 +39,7 @@ module test_trim_sar;
         .trim_en   (trim_en)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    always #(PERIOD / 2) clk = clock_running ? ~clk : clk;
 
     task automatic check(input bit condition, input string name);
         if (condition) begin
@@ -190,6 +191,16 @@ module test_trim_sar;
         fuse_load = 1'b0;
         check(code === 6'b110011 && done === 1'b0 && trim_en === 1'b0, "fuse load after done");
 
+        // FUSE PINS WITHOUT AN EDGE AFTER A SEARCH
+        fuse_code = 6'b000111;
+        search_case(6'd44, 0);
+        fuse_load = 1'b1;
+        #1;
+        check(code === 6'b000111 && done === 1'b0 && trim_en === 1'b0, "fuse code on the pins before an edge");
+        fuse_load = 1'b0;
+        #1;
+        check(code === 6'd44 && done === 1'b1, "search result back without an edge");
+
         // RESET IN MID-SEARCH
         target = 6'd50;
         apply_reset();
@@ -200,6 +211,44 @@ module test_trim_sar;
         check(code === 6'b100000 && done === 1'b0 && trim_en === 1'b0, "asynchronous reset in mid-search");
         outputs_known("reset in mid-search");
         rst_n = 1'b1;
+
+        // FUSE LOAD WITH THE CLOCK STOPPED
+        // Power-up order: clock stopped low, reset, then fuse_load with the code.
+        next_fall();
+        clock_running = 1'b0;
+        fuse_code = 6'b011010;
+        rst_n = 1'b0;
+        fuse_load = 1'b1;
+        #1;
+        check(code === 6'b011010 && done === 1'b0 && trim_en === 1'b0, "fuse code during reset, clock stopped");
+        rst_n = 1'b1;
+        #(10 * PERIOD);
+        check(code === 6'b011010 && done === 1'b0 && trim_en === 1'b0, "fuse code held, clock stopped");
+        outputs_known("fuse load, clock stopped");
+        fuse_code = 6'b100111;
+        #1;
+        check(code === 6'b100111, "fuse pins followed while the clock is stopped");
+        start = 1'b1;
+        #(2 * PERIOD);
+        start = 1'b0;
+        check(code === 6'b100111 && trim_en === 1'b0, "no search without edges");
+        fuse_load = 1'b0;
+        #1;
+        check(code === 6'b100000 && done === 1'b0 && trim_en === 1'b0, "reset code back once fuse_load falls");
+
+        // ONE EDGE MAKES THE LOAD PERMANENT
+        fuse_load = 1'b1;
+        #1;
+        clk = 1'b1;
+        #(PERIOD / 2);
+        clk = 1'b0;
+        #(PERIOD / 2);
+        fuse_load = 1'b0;
+        #1;
+        check(code === 6'b100111 && done === 1'b0 && trim_en === 1'b0, "fuse code stored by one edge");
+        #(10 * PERIOD);
+        check(code === 6'b100111 && done === 1'b0 && trim_en === 1'b0, "stored fuse code holds");
+        outputs_known("after the stored fuse code");
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) begin
