@@ -4,13 +4,14 @@ CORE_CONFIG := signoff/mpd_core.toml
 
 .PHONY: all test test-python signoff channel clean
 
-all: rtl layout
+all: rtl layout flow
 
 include mk/rtl.mk
 include mk/layout.mk
 include mk/rule_checks.mk
 include mk/noise.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 test: test-rtl test-python rule-checks
 
