@@ -24,7 +24,7 @@ module mpd_channel_rn #(
     real a0;              // op-amp DC gain at out = vref, V/V
     real f_unity;         // op-amp unity-gain frequency, Hz
     real f_p2;            // op-amp second pole, Hz
-    real f_z;             // op-amp zero, Hz
+    real f_z;             // op-amp zero, Hz, negative in the right half-plane
     real rf;              // feedback resistor, Ohm
     real cf;              // feedback capacitor, F
     real cpd;             // photodiode capacitance, F
@@ -123,8 +123,8 @@ module mpd_channel_rn #(
         $fclose(fd);
         for (index = 0; index < NAMES; index++)
             if (!seen[index]) $fatal(1, "mpd_channel_rn: %s lacks %s", PARAMS, index_name(index));
-        if (step <= 0 || rf <= 0 || cf <= 0 || a0 <= 1 || f_unity <= 0 || f_p2 <= 0 || f_z <= 0)
-            $fatal(1, "mpd_channel_rn: %s holds a step, Rf, Cf, gain or frequency that is not positive", PARAMS);
+        if (step <= 0 || rf <= 0 || cf <= 0 || a0 <= 1 || f_unity <= 0 || f_p2 <= 0 || f_z == 0)
+            $fatal(1, "mpd_channel_rn: %s holds a step, Rf, Cf, gain, pole or zero out of range", PARAMS);
     endtask
 
     // GAUSSIAN SEQUENCE
@@ -263,6 +263,21 @@ module mpd_channel_rn #(
         noise_step = sum;
     endfunction
 
+    // PARAMETER CHANGES
+    real taken [0:8];
+
+    function automatic bit coefficients_stale;
+        real now [0:8];
+        integer k;
+        now[0] = a0;  now[1] = f_unity;  now[2] = f_p2;  now[3] = f_z;  now[4] = rf;
+        now[5] = cf;  now[6] = cpd;  now[7] = cin;  now[8] = step;
+        coefficients_stale = 0;
+        for (k = 0; k < 9; k++) begin
+            if (now[k] != taken[k]) coefficients_stale = 1;
+            taken[k] = now[k];
+        end
+    endfunction
+
     // SIMULATION
     integer k_init;
 
@@ -270,6 +285,7 @@ module mpd_channel_rn #(
         seed_state = SEED;
         read_params();
         for (k_init = 0; k_init < 3; k_init++) zt_state[k_init] = 0;
+        for (k_init = 0; k_init < 9; k_init++) taken[k_init] = -1.0;
         for (k_init = 0; k_init < FLICKER_SECTIONS; k_init++)
             flicker_state[k_init] = $sqrt($ln(10.0) * noise_flicker) * gaussian();
         open_input_last = 0;
@@ -278,14 +294,16 @@ module mpd_channel_rn #(
         out = 0;
         cmp = 0;
 
-        // The coefficients are taken again every step, so that a value set
-        // from the testbench acts at once.
+        // The coefficients are taken again whenever a value changes, so that
+        // a value set from the testbench acts at once.
         forever begin
-            opamp_poles();
+            if (coefficients_stale()) begin
+                opamp_poles();
+                closed_loop_coefficients();
+            end
             if (trim_en === 1'b1) begin
                 out = clamp(vref + open_loop_step(offset(code, 1'b1)), 0.0, vdd);
             end else begin
-                closed_loop_coefficients();
                 out = vref + offset(code, 1'b0) + closed_loop_step(ipd + noise_step());
                 open_input_last = 0;
                 open_pole_state = out - vref;
