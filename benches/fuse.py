@@ -35,7 +35,9 @@ LOGIC = """
 xlck ck clk vdd 0 sg13g2_inv_1
 
 * CONTROL PINS
-vrst rst_src 0 pwl(0 0 30u 0 30.005u {vdd})
+* rst_n rises and falls once before its release, because d_cosim passes no
+* event for an input that starts low, and the logic would miss its reset.
+vrst rst_src 0 pwl(0 0 22u 0 22.005u {vdd} 24u {vdd} 24.005u 0 30u 0 30.005u {vdd})
 rrst rst_src rst_n 1k
 vstart start 0 0
 vload load_src 0 pwl(0 0 20u {vdd})
