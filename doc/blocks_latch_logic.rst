@@ -105,20 +105,34 @@ with done high and trim_en low, and code holds. A search takes 24 edges from
 the start edge, 2.4 ms at 10 kHz. A start still high in FINISHED begins a new
 search, so start must be a pulse shorter than the search.
 
-fuse_load takes priority over the search. trim_en is gated by fuse_load, so
-it falls as soon as the pin rises, and on the next edge code takes fuse_code,
-the state returns to IDLE and done goes low. done is cleared because code no
-longer holds a search result. start is ignored while fuse_load is high, and a
-search needs a new start after fuse_load falls.
+fuse_load takes priority over the search and needs no clock edge, because the
+trim clock is normally stopped after power-up. While it is high, the code pins
+show fuse_code through a mux, and trim_en and done are held low. A rising clk
+edge while it is high also stores fuse_code in the code register, returns the
+state to IDLE and clears done, so the code outlives the pin. start is ignored
+while fuse_load is high, and a search needs a new start after it falls.
+Reset does not override the mux, so a fuse code held through reset stays on
+the pins.
+
+The datasheet states the two ways to use it:
+
+- hold fuse_load high for as long as the fuse code is used, with or without
+  a clock;
+- or give one rising clk edge while fuse_load is high, after which the load
+  is permanent and fuse_load may fall.
+
+With fuse_load falling before any edge, the pins return to the register's
+value (100000 after reset, or the last search result).
 
 The Icarus testbench tests/test_trim_sar.sv checks the reset values and that
 no output is x or z, nine searches against a comparator cmp = (code > target)
 for targets 0, 63, 36, 1, 31, 32, 21, 42 and 36 (the last three with one
 wrong vote out of each three, in first, second and third place), the length
 of a search, a fuse load after bits 5 to 3 and after a finished search, start
-under fuse_load, and a reset in mid-search. `make test-rtl` runs it and fails
-unless it exits cleanly and prints zero failed. The last run printed
-``324 passed, 0 failed``.
+under fuse_load, a reset in mid-search, the fuse code on the pins before any
+edge, and a fuse load with the clock stopped followed by the one edge that
+stores it. `make test-rtl` runs it and fails unless it exits cleanly and
+prints zero failed. The last run printed ``364 passed, 0 failed``.
 
 Logic in ngspice
 ----------------

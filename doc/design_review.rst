@@ -152,8 +152,13 @@ Findings
      - fuse_code is taken only on a clock edge, so a power-up fuse load with
        the clock stopped leaves code 100000.
      - serious
-     - Not fixed yet; listed in signoff/pending.
-     - pending: fuse_load
+     - fuse_load drives the code pins from fuse_code through a mux and
+       holds trim_en and done low, without an edge. A rising clk edge while
+       it is high also stores the code, which makes the load permanent. With
+       the old logic the fuse bench reads code 100000 and 0.47 to 0.83 mV at
+       tt; with the new one -0.107 to -0.003 mV (doc/failures/fuse_load_needs_an_edge.rst).
+     - fuse_offset (fuse bench at tt, slow and fast, two samples);
+       tests/test_trim_sar.sv (make test-rtl); logic_bench
    * - D4
      - The loop bench typed Rf and Cf a second time.
      - minor
