@@ -170,3 +170,88 @@ search_ms                   2.4    2.4    2.4
 =========================== ====== ====== ======
 
 A run of 2.8 ms takes about 30 s of one core.
+
+Fuse load in the channel
+------------------------
+
+The fuse bench (benches/fuse.py, command bench ``fuse``) first finds the
+sample's trim code with the operating-point search of benches/trim.py. It
+then powers the whole channel up in transient with the logic through
+d_cosim: supplies ramped over 20 us, rst_n released at 30 us, the trim clock
+stopped from power-up so that the logic never sees a rising edge, fuse_code
+at the searched code and fuse_load high. It prints the code, the code read
+back from the pins, trim_en and offset_mv, the average of V(pd) - V(vref)
+from 160 to 200 us. The row fuse_offset holds offset_mv within 0.4 mV at tt,
+slow and fast on two samples. The deck keeps the instance order of the
+search's deck, so that both draw the same mismatch
+(doc/failures/fuse_bench_mismatch_order.rst).
+
+Figures from ``signoff sim signoff/mpd_tia.toml fuse --corner CORNER
+--samples 2``, extracted core:
+
+======================= ================= ================= =================
+Figure (fuse)           tt                slow              fast
+======================= ================= ================= =================
+code, pin_code          28 to 30          27 to 29          27 to 29
+offset_mv               -0.107 to -0.003  -0.059 to -0.012  -0.155 to -0.001
+offset_mv, old logic    0.471 to 0.827                      0.847 to 1.233
+======================= ================= ================= =================
+
+The old logic, which took fuse_code only on an edge, was run once in a copy of
+the project and left 100000 on the pins, which gives the untrimmed offset.
+
+Logic bench
+-----------
+
+benches/logic_bench.sv runs the trim logic around the channel's real-number
+model (rtl/mpd_channel_rn.sv, tt parameter file benches/channel_rn_tt.params)
+in Icarus, clocked at 10 kHz with the latch clock inverted from the logic
+clock as in the channel deck. The model's step is raised from 1 ns to 10 ns,
+which keeps its poles and zero below Nyquist and brings a search from about
+a minute to a few seconds.
+
+The bench computes its own reference from the model's equations. In trim the
+output rests at vref + a0 (vos0 + lsb (code - 32) + lsb / 2), and the latch
+trips at vdd / 2 + latch_offset, so an ideal search ends on the highest code
+below the trip, clamped to 0 and 63. The tolerance is exact, or one code when
+the trip lies within 0.05 LSB of a code boundary.
+
+============================================ ====================================
+Case                                         Checked against
+============================================ ====================================
+offsets of +12 and -12 mV                    code 0 and 63, with done
+offsets at codes 0, 63, 32 and 31            the reference code
+eight seeded offsets from -9 to +9 mV        the reference code
+lsb at 0.8 and 1.25 times the extracted one  the reference code
+one wrong vote a bit, in first, second and   the reference code, with the trip
+third place                                  0.2 or 0.8 LSB from a boundary
+latch offset of +5 and -5 mV, 2 mV rms noise the reference code
+trim_en and done sequence                    trim_en on the start edge, done and
+                                             trim_en together on edge 24, hold,
+                                             a new start clears done
+start during a search                        ignored, same code on edge 24
+fuse_load in mid-search                      at once: trim_en low, fuse code on
+                                             the pins; start ignored; no resume
+reset during a search                        at once 100000, then a full search
+fuse load with the clock stopped             fuse code on the pins, output at
+                                             that code within 1 mV
+============================================ ====================================
+
+In every search the pins are checked after each edge (trim_en high and done
+low until edge 24). A failing case is listed by name and stays in the count.
+benches/logic.sh also runs the reset test (benches/logic_reset.sv) on the RTL
+and at gate level on the routed netlist with the kit's standard-cell Verilog,
+and reports reset_unknowns and idle_unknowns as the worse of the two. Icarus
+rejects the cells' specify blocks, so logic.sh writes a copy without them in
+which every delayed_ net is joined to its pin. A missing netlist, a missing or
+repeated figure line, a crash or a time-out (3000 clock edges) fails the
+script.
+
+``signoff sim signoff/mpd_tia.toml logic --corner tt`` (RTL, and the routed
+netlist for the reset test) gave failures = 0 of cases = 26, reset_unknowns = 0
+and idle_unknowns = 0. The bench takes about 4 minutes of one core.
+
+The planted fault tests/faults/sar_last_vote.patch decides each bit by its
+last vote alone. On a patched copy of the project, benches/logic.sh
+gave failures = 1 of 26, the case with the wrong third vote (code 0 against
+44). The fault is entered as fault_logic against the row logic_bench.

@@ -156,7 +156,7 @@ Findings
        holds trim_en and done low, without an edge. A rising clk edge while
        it is high also stores the code, which makes the load permanent. With
        the old logic the fuse bench reads code 100000 and 0.47 to 0.83 mV at
-       tt; with the new one -0.107 to -0.003 mV (doc/failures/fuse_load_needs_an_edge.rst).
+       tt (0.85 to 1.23 mV at fast); with the new one -0.107 to -0.003 mV (doc/failures/fuse_load_needs_an_edge.rst).
      - fuse_offset (fuse bench at tt, slow and fast, two samples);
        tests/test_trim_sar.sv (make test-rtl); logic_bench
    * - D4

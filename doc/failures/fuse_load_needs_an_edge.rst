@@ -9,7 +9,8 @@ edge while fuse_load was high. After power-up the trim clock is stopped, so a
 fuse load left code 100000 on the DAC. With the old logic compiled into a copy
 of the project, `signoff sim signoff/mpd_tia.toml fuse --corner tt --samples 2`
 gave pin_code 32 and 0.47 and 0.83 mV of offset (extracted core), against the
-0.4 mV limit. These are the untrimmed offsets of the two samples.
+0.4 mV limit, and ``--corner fast`` gave 0.85 and 1.23 mV. These are the
+untrimmed offsets of the two samples.
 
 Cause
 -----
@@ -23,5 +24,5 @@ Fix
 fuse_load now drives the code pins through a mux from fuse_code, holds trim_en
 and done low, and is still taken into the code register by any rising edge
 while it is high. The same run on the new logic gives the sample's own code
-on the pins and -0.107 to -0.003 mV. The register stays on the one clock, and
+on the pins and -0.107 to -0.003 mV at tt, -0.155 to -0.001 mV at fast. The register stays on the one clock, and
 no set or reset flop is needed.
