@@ -90,20 +90,32 @@ end
 * INTEGRATED NOISE
 * The noise of an OSDI device is stored under its name with a trailing space.
 setplot noise2
-let in_rms_na = inoise_total * 1e9
 let rf_rms_na = "inoise_total_n.xchan.xfb.xrf.nr1 " * 1e9
-echo "in_rms_na = $&in_rms_na"
 echo "rf_rms_na = $&rf_rms_na"
+let decade_total = inoise_total
+set decade_total = "$&decade_total"
+
+* BAND EDGE
+* The decade sweep ends on its last point below 2 MHz (1.995 MHz), so a
+* two-point sweep adds the rest of the band to each total.
+let last_point = noise1.frequency[length(noise1.frequency) - 1]
+set last_point = "$&last_point"
+noise v(out) ipd lin 2 $last_point 2meg 1
+let in_rms_na = sqrt($decade_total * $decade_total + inoise_total * inoise_total) * 1e9
+echo "in_rms_na = $&in_rms_na"
 
 * WITH REFERENCE AND SUPPLY NOISE
 alter evref gain = $vref_gain
 alter evdd gain = $vdd_gain
 noise v(out) ipd dec 50 1k 2meg 1
-let in_rms_supply_na = inoise_total * 1e9
 let vref_rms_na = inoise_total_rvref_noise * 1e9
 let vdd_rms_na = inoise_total_rvdd_noise * 1e9
-echo "in_rms_supply_na = $&in_rms_supply_na"
 echo "vref_share_na = $&vref_rms_na"
 echo "vdd_share_na = $&vdd_rms_na"
+let decade_total = inoise_total
+set decade_total = "$&decade_total"
+noise v(out) ipd lin 2 $last_point 2meg 1
+let in_rms_supply_na = sqrt($decade_total * $decade_total + inoise_total * inoise_total) * 1e9
+echo "in_rms_supply_na = $&in_rms_supply_na"
 .endc
 .end
