@@ -11,6 +11,7 @@ include mk/layout.mk
 include mk/rule_checks.mk
 include mk/noise.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
 test: test-rtl test-python rule-checks
 

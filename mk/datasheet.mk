@@ -1,0 +1,7 @@
+# DATASHEET CURVES, OUTSIDE CI
+.PHONY: datasheet-curves
+
+# The trim record doc/trim_statistics.csv must exist, or the script stops
+# before its first run.
+datasheet-curves: rtl layout
+	$(PYTHON) scripts/datasheet_curves.py -j 2
