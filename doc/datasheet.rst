@@ -1,0 +1,459 @@
+MPD TIA datasheet
+=================
+
+The MPD TIA is a trimmed, low-noise transimpedance channel for the monitor
+photodiode of a laser driver, built in IHP SG13G2 (sg13_lv MOS, rppd,
+cap_cmim) for a 1.2 V supply. It turns 0 to 28 uA of photocurrent into
+0.2 V + 25 kOhm x Ipd for the chip's monitor ADC. Its integrated input noise
+from 1 kHz to 2 MHz stays under 2.5 nA rms, so extinction-ratio monitoring
+stays useful at low laser power. A 6-bit current DAC trims the input offset.
+The code is found by a successive-approximation search that reads the
+op-amp's open-loop output through a StrongARM latch.
+
+The channel is a shunt-feedback amplifier around a two-stage Miller op-amp
+with a weak-inversion PMOS input pair. The photodiode's cathode sits on the
+summing node, which the loop holds at vref. The op-amp senses that node
+through a transmission gate, so no signal current flows in the switch. For
+trim a second gate moves the sensing gate to vref and the loop opens.
+
+::
+
+                      Cf 2 pF (cap_cmim)
+                +---------||----------+
+                +-------/\/\/\--------+   Rf 25 kOhm (rppd)
+                |                     |
+    pd (sum) ---+--o/o--+ sg          |
+    Cpd, Idark   TG op  |             |
+    vref --+-----o/o----+--> inn      |
+           |     TG trim     mpd_opamp +--+---> out (ADC, 2 pF)
+           +---------------> inp      |   |
+                            ld_a ld_b     +---> mpd_latch ---> cmp
+    ibias ---> mpd_bias ---> vbp |          mid (mpd_midrail, on in trim)
+                          mpd_trim_dac <--- code5..code0, trim_en
+                                       clk ---> mpd_latch
+
+The op-amp and the trim DAC form mpd_core, which is drawn. The bias mirror,
+the switches, the mid-rail divider, the latch and the feedback network are
+schematic blocks. The trim logic (rtl/mpd_trim_sar.sv) drives trim_en and
+the code and reads cmp.
+
+Pins
+----
+
+The pins are those of mpd_channel (circuits/mpd_channel.sp). The loads are
+those that every channel testbench applies (doc/benches.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Load or source in the testbenches
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+     - 0.278 mA at tt, trim clock stopped
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - pd
+     - input
+     - held at vref, 0 to 28 uA flowing out of the pin
+     - photodiode model: 1.5 to 3 pF, dark current, 1 GOhm shunt
+   * - vref
+     - input
+     - 0.2 V
+     - source through 100 Ohm; the pin takes no DC current
+   * - ibias
+     - input
+     - 10 uA into the pin, pin at 0.46 to 0.76 V
+     - current source from vdd
+   * - out
+     - output
+     - 0.2 V + 25 kOhm x Ipd
+     - ADC input, 2 pF
+   * - clk
+     - input
+     - CMOS, 10 kHz during trim, low otherwise
+     - kit inverter (sg13g2_inv_1)
+   * - trim_en
+     - input
+     - CMOS, high during the trim search
+     - kit buffer (sg13g2_buf_1)
+   * - code5 to code0
+     - input
+     - CMOS, offset binary, 100000 is mid-scale
+     - kit buffers (sg13g2_buf_1)
+   * - cmp
+     - output
+     - CMOS, the latch's decision of out against mid-rail
+     - input of the trim logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply vdd
+     - 1.08 to 1.32 V (1.2 V typical)
+   * - Temperature
+     - -40 to 85 C
+   * - Reference vref
+     - 0.2 V, at most 10 nV/rtHz white noise
+   * - Supply noise
+     - at most 100 nV/rtHz white on vdd
+   * - Bias current into ibias
+     - 10 uA
+   * - Photocurrent
+     - 0 to 28 uA
+   * - Photodiode capacitance
+     - 1.5 to 3 pF
+   * - Dark current
+     - 0.7 pA at -40 C, 0.12 nA at 27 C, 10 nA at 85 C
+   * - ADC load on out
+     - 2 pF
+   * - Trim clock
+     - 10 kHz, during the trim search only
+
+Results
+-------
+
+The corners are tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, rppd and
+cmim at wcs) and fast (ff, 1.32 V, 85 C, bcs). Offsets are given after trim
+unless the row says untrimmed. Where a row takes mismatch samples, the range
+over the samples is given, and a pair of figures is for Cpd = 1.5 / 3 pF.
+
+Two views are listed:
+
+- extracted core: mpd_core from its layout (Magic, capacitance only), every
+  other block schematic. These figures are from the last CI run
+  (``signoff run signoff/mpd_tia.toml``), as the README's results table
+  records them.
+- schematic: every block schematic, from ``signoff sim signoff/mpd_tia.toml
+  noise ac loop dc --corner tt,slow,fast --schematic -j 2``. The trim,
+  channel and supply benches were not run on the schematic for this sheet.
+
+The DC transimpedance row is the dc bench's transimpedance_kohm, from the
+curve run below for the extracted core and from the schematic run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - View
+     - tt
+     - slow
+     - fast
+   * - input_noise (nA rms)
+     - at most 2.5
+     - extracted core
+     - 1.45 / 1.52
+     - 1.20 / 1.26
+     - 1.69 / 1.77
+   * -
+     -
+     - schematic
+     - 1.45 / 1.52
+     - 1.20 / 1.26
+     - 1.69 / 1.77
+   * - input_noise_supply (nA rms)
+     - at most 2.5
+     - extracted core
+     - 1.67 / 1.78
+     - 1.46 / 1.56
+     - 1.90 / 2.00
+   * -
+     -
+     - schematic
+     - 1.67 / 1.77
+     - 1.45 / 1.55
+     - 1.89 / 2.00
+   * - bandwidth (MHz)
+     - at least 2
+     - extracted core
+     - 3.70 / 3.92
+     - 2.96 / 3.12
+     - 4.83 / 5.03
+   * -
+     -
+     - schematic
+     - 3.68 / 3.89
+     - 2.95 / 3.11
+     - 4.77 / 4.98
+   * - peaking (dB)
+     - under 2
+     - both
+     - 0
+     - 0
+     - 0
+   * - phase_margin (deg)
+     - at least 55
+     - extracted core
+     - 79.4 / 74.0
+     - 90.5 / 85.0
+     - 68.7 / 63.4
+   * -
+     -
+     - schematic
+     - 80.9 / 75.3
+     - 92.1 / 86.3
+     - 70.1 / 64.7
+   * - DC transimpedance (kOhm)
+     - reported
+     - both
+     - 24.97
+     - 27.20
+     - 22.71
+   * - channel_gain_typical (kOhm)
+     - 24.75 to 25.25
+     - extracted core
+     - 24.97
+     -
+     -
+   * - channel_gain, 2 samples (kOhm)
+     - 22 to 28
+     - extracted core
+     - 24.94 to 24.97
+     - 27.17 to 27.21
+     - 22.69 to 22.72
+   * - nonlinearity (% FS)
+     - at most 0.2
+     - extracted core
+     - 0.0015
+     - 0.0011
+     - 0.0021
+   * -
+     -
+     - schematic
+     - 0.0015
+     - 0.0011
+     - 0.0022
+   * - output_swing (V)
+     - at least 0.9
+     - both
+     - 1.18
+     - 1.07
+     - 1.26
+   * - offset_trimmed, 30 samples (mV)
+     - -0.4 to 0.4
+     - extracted core
+     - -0.204 to 0.018
+     - -0.166 to 0.011
+     - -0.166 to 0.095
+   * - offset_untrimmed, 30 samples (mV)
+     - reported
+     - extracted core
+     - -0.25 to 1.17
+     - -0.17 to 1.27
+     - 0.17 to 1.55
+   * - trim_range, 30 samples (mV)
+     - at least 0
+     - extracted core
+     - 6.24 to 7.34
+     - 4.85 to 6.07
+     - 7.25 to 8.71
+   * - channel_offset, 2 samples (mV)
+     - -0.4 to 0.4
+     - extracted core
+     - -0.155 to -0.137
+     - -0.106 to 0.017
+     - -0.131 to -0.106
+   * - offset_drift, 30 samples (mV)
+     - at most 1 (stretch)
+     - extracted core
+     - 0.08 to 0.22
+     -
+     -
+   * - supply_current (mA)
+     - at most 0.62
+     - extracted core
+     - 0.278
+     -
+     -
+   * - opamp_gain (dB)
+     - at least 70
+     - both
+     - 67.3
+     - 67.6
+     - 63.7
+   * - saturation_margin (mV)
+     - at least 30
+     - schematic
+     - -3.6
+     - -5.3
+     - -91.9
+
+Two rows are not met. The op-amp's open-loop gain is 63.7 dB at fast against
+70 dB, and its load stack leaves saturation at ff and 85 C. Both are
+recorded as out of reach after three attempts each
+(doc/failures/opamp_open_loop_gain.rst,
+doc/failures/opamp_saturation_margin.rst). The trim shift that the low gain
+causes is carried by the DAC's half-step cell, and every trimmed sample holds
+the 0.4 mV limit. The trim range is the distance from zero offset to the
+nearer end of the DAC's reach, so a positive figure means the untrimmed
+offset lies inside the range.
+
+The crossings run outside CI (``make crossings``, doc/crossings.rst): ff at
+85 C and 1.08 V, ss at 85 C and 1.08 V with wcs passives, ss with bcs
+passives, and ff with wcs passives. The loop and trim benches ran with the
+extracted core, the block benches on schematics. The noise, ac and channel
+benches were not run at the crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at the crossings
+     - Where
+   * - phase_margin (deg)
+     - at least 55
+     - 62.8
+     - ff_hot_low, 3 pF
+   * - offset_trimmed, 30 samples (mV)
+     - -0.4 to 0.4
+     - -0.232
+     - ff_hot_low
+   * - trim_range, 30 samples (mV)
+     - at least 0
+     - 4.85
+     - ss_bcs
+   * - dac_step (nA)
+     - 94 to 115
+     - 90.8, missed
+     - ss_hot_low
+   * - opamp_gain (dB)
+     - at least 70
+     - 63.1, missed
+     - ff_hot_low
+   * - saturation_margin (mV)
+     - at least 30
+     - -92.1, missed
+     - ff_hot_low
+
+At ss_hot_low the DAC step misses its window because the unit current falls
+hot, but gm1 falls with it, so a step is still 0.24 mV at the input and the
+trim holds. The dc bench on the schematic, before the core was drawn, gave a
+nonlinearity of 0.0064 % and 0.0044 % of full scale and a swing of 1.062 V
+and 1.027 V at ss_hot_low and ff_hot_low.
+
+Curves
+------
+
+Every curve is drawn by ``make datasheet-curves`` (scripts/datasheet_curves.py),
+which starts its own runs with the commands below and writes the plotted data
+beside each picture in doc/datasheet/, with the command in the first line of
+each CSV file. The curve decks are in curves/, in a configuration that
+includes signoff/mpd_tia.toml and is kept outside signoff/ so that CI does
+not run it.
+
+Transimpedance
+~~~~~~~~~~~~~~
+
+.. image:: datasheet/transimpedance.png
+
+The response is flat up to about 1 MHz and falls without peaking. The
+closed-loop bandwidth follows 1/(2 pi Rf Cf), so it is lowest at slow, where
+both passives are at wcs. Extracted core, from ``signoff sim
+curves/mpd_tia_curves.toml ac_curve --corner tt,slow,fast --at cpd=1.5p,3p
+--out build/datasheet/transimpedance -j 2``. The legend's bandwidth is
+interpolated on log axes by the script and can differ from the ac bench's
+figure in the last digit.
+
+Input noise
+~~~~~~~~~~~
+
+.. image:: datasheet/noise.png
+
+Flicker dominates below about 10 kHz, and the op-amp's voltage noise through
+Cpd + Cin + Cf raises the density above about 500 kHz. About 90 % of the
+noise power lies above 200 kHz. Extracted core, Cpd = 3 pF, from ``signoff sim
+curves/mpd_tia_curves.toml noise_curve --corner tt,slow,fast --at cpd=3p
+--out build/datasheet/noise -j 2``. The script integrates the density itself
+and stops if its integral differs from ngspice's by more than 1 %.
+
+DC transfer
+~~~~~~~~~~~
+
+.. image:: datasheet/dc_transfer.png
+
+The deviation from the least-squares line over 0 to 28 uA stays within
+0.003 % of full scale, far inside the 0.2 % limit. Extracted core, Cpd =
+3 pF, from ``signoff sim signoff/mpd_tia.toml dc --corner tt,slow,fast --out
+build/datasheet/dc -j 2``.
+
+Offset trim
+~~~~~~~~~~~
+
+.. image:: datasheet/trim_offsets.png
+
+TRIM_TEXT
+
+Reference and supply noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet/noise_vs_density.png
+
+White noise on vref adds to the input noise like the op-amp's own voltage
+noise, and supply noise couples in more weakly. The points are
+doc/noise_vs_density.csv (``make noise-density``, fast, extracted core, one
+density swept with the other at zero). The limit densities in
+doc/datasheet/noise_limit_density.csv are interpolated by the script in
+noise power.
+
+The trimmed offset over the real-number model's record of 1000 offsets
+(doc/datasheet/trim_statistics.png) is drawn by the same script from
+doc/trim_statistics.csv. That record is not in the tree yet, so the figure
+is not drawn, and ``make datasheet-curves`` stops before its first run.
+
+Integration
+-----------
+
+Bias current
+~~~~~~~~~~~~
+
+The channel needs 10 uA sunk into ibias from a source tied to vdd. The pin
+is the gate of a stacked NMOS diode pair, so it sits at 0.605 V at tt,
+0.757 V at slow and 0.459 V at fast. At slow the source is therefore left
+1.08 - 0.757 = 0.32 V, and it must hold its current with that much across
+it. These figures are the blk_bias bench's ibias_v on the mpd_bias
+schematic, from ``signoff sim signoff/mpd_tia.toml blk_bias --corner
+tt,slow,fast -j 2``. At the crossings the pin sits at 0.459 to 0.757 V
+(doc/crossings.rst), so the least voltage left to the source is again
+0.32 V, at ss_bcs.
+
+Every current in the op-amp and the trim DAC is mirrored from ibias. An error
+in the bias current therefore moves the tail current, and with it gm1, the
+white noise and the trim step, in proportion. The bias_tail_current row holds
+the mirror to 35 uA within 10 % at 10 uA in.
+
+Reference and supply noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+vref drives the op-amp's non-inverting input directly, and vdd is not
+filtered inside the channel. Their noise must stay within:
+
+- 10 nV/rtHz white on vref;
+- 100 nV/rtHz white on vdd.
+
+With both at once the integrated input noise is 2.00 nA at worst (fast,
+3 pF, input_noise_supply, extracted core, CI run). Alone, each source takes
+the channel to the 2.5 nA limit at about 21 nV/rtHz on vref or 391 nV/rtHz
+on vdd (fast, 3 pF, from doc/noise_vs_density.csv). The benches feed vref
+through 100 Ohm. A reference with a higher output resistance adds its
+thermal noise to the first item.
+
+ADC load
+~~~~~~~~
+
+out drives the ADC input of 2 pF, which every bench includes, so the
+bandwidth, peaking and phase margin above hold with it. A larger load was
+not simulated. out rests at 0.2 V and reaches 0.90 V at 28 uA at tt (less at
+fast, where Rf is 22.7 kOhm). The highest output still within 0.2 % of the
+transfer line is 1.07 V at slow.
