@@ -68,7 +68,7 @@ those that every channel testbench applies (doc/benches.rst).
      - source through 100 Ohm; the pin takes no DC current
    * - ibias
      - input
-     - 10 uA into the pin, pin at 0.46 to 0.76 V
+     - 10 uA into the pin
      - current source from vdd
    * - out
      - output
@@ -104,9 +104,7 @@ Operating conditions
    * - Temperature
      - -40 to 85 C
    * - Reference vref
-     - 0.2 V, at most 10 nV/rtHz white noise
-   * - Supply noise
-     - at most 100 nV/rtHz white on vdd
+     - 0.2 V
    * - Bias current into ibias
      - 10 uA
    * - Photocurrent
@@ -393,7 +391,14 @@ Offset trim
 
 .. image:: datasheet/trim_offsets.png
 
-TRIM_TEXT
+Each point is one mismatch sample, before trim (code 100000) and after the
+search, with the offset read in closed loop as V(pd) - V(vref). The
+untrimmed offsets spread with a sigma of 0.31 mV about a systematic part of
+0.55 mV at tt, 0.64 mV at slow and 0.95 mV at fast, well inside the DAC's
+range. After trim every sample lies within 0.21 mV, with a sigma of 0.06 to
+0.09 mV, and the codes found lie between 25 and 33. Extracted core, 30
+samples a corner, from ``signoff sim signoff/mpd_tia.toml trim --corner
+tt,slow,fast --samples 30 --out build/datasheet/trim -j 2``.
 
 Reference and supply noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -429,9 +434,10 @@ tt,slow,fast -j 2``. At the crossings the pin sits at 0.459 to 0.757 V
 0.32 V, at ss_bcs.
 
 Every current in the op-amp and the trim DAC is mirrored from ibias. An error
-in the bias current therefore moves the tail current, and with it gm1, the
-white noise and the trim step, in proportion. The bias_tail_current row holds
-the mirror to 35 uA within 10 % at 10 uA in.
+in the bias current moves the tail current in proportion, and with it gm1
+and the op-amp's white noise. The DAC's currents follow the same mirror, so
+the trim step referred to the input changes little. The bias_tail_current
+row holds the mirror to 35 uA within 10 % at 10 uA in.
 
 Reference and supply noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -454,6 +460,6 @@ ADC load
 
 out drives the ADC input of 2 pF, which every bench includes, so the
 bandwidth, peaking and phase margin above hold with it. A larger load was
-not simulated. out rests at 0.2 V and reaches 0.90 V at 28 uA at tt (less at
-fast, where Rf is 22.7 kOhm). The highest output still within 0.2 % of the
-transfer line is 1.07 V at slow.
+not simulated. out rests at 0.2 V and reaches 0.90 V at 28 uA at tt, less
+at fast, where Rf is 22.7 kOhm. The highest output still within 0.2 % of the
+transfer line is 1.07 V at worst, at slow.

@@ -239,6 +239,16 @@ def summarize_statistics(record, limit=OFFSET_LIMIT_MV):
             for corner, rows in record.items()}
 
 
+def histogram_edges(values, step=0.05, least=0.5):
+    """Bin edges a step apart, covering every value and at least -least to +least."""
+    low = min(-least, math.floor(min(values) / step) * step)
+    high = max(least, math.ceil(max(values) / step) * step)
+    if high <= max(values):
+        high += step
+    count = round((high - low) / step)
+    return [low + k * step for k in range(count + 1)]
+
+
 def read_trim_sample(text):
     figures = read_figures(text, ("offset_untrimmed_mv", "offset_trimmed_mv", "range_margin_mv", "code"))
     return figures["offset_untrimmed_mv"], figures["offset_trimmed_mv"], int(round(figures["code"]))
@@ -430,7 +440,7 @@ def statistics(out, path):
     record = read_statistics(path.read_text())
     summary = summarize_statistics(record)
     corners = [corner for corner in CORNERS if corner in record] + sorted(set(record) - set(CORNERS))
-    edges = [k * 0.05 for k in range(-10, 11)]
+    edges = histogram_edges([row[2] for rows in record.values() for row in rows])
 
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
     rows = []

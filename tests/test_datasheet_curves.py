@@ -221,6 +221,14 @@ def test_statistics_figure(tmp_path):
     assert "fast,outside,0.4,2" in lines
 
 
+@pytest.mark.parametrize("values", [[-0.12, 0.93, 0.3], [0.93, -0.12, -1.31], [0.5, -0.5]])
+def test_histogram_covers_every_value(values):
+    edges = curves.histogram_edges(values)
+    assert edges[0] <= -0.5 and edges[-1] >= 0.5
+    assert edges[0] <= min(values) and max(values) < edges[-1]
+    assert all(b - a == pytest.approx(0.05) for a, b in zip(edges, edges[1:]))
+
+
 def test_missing_statistics_stop_the_script(tmp_path):
     assert curves.main(["--out", str(tmp_path), "--statistics", str(tmp_path / "absent.csv")]) == 1
     assert list(tmp_path.iterdir()) == []
