@@ -304,3 +304,15 @@ def test_view_from_cells_file(tmp_path):
         curves.common_view([extracted, schematic])
     with pytest.raises(CurveError):
         curves.common_view([tmp_path])
+
+
+def test_missing_density_record_stops_the_script(tmp_path):
+    assert curves.main(["--figure", "density", "--out", str(tmp_path / "out"),
+                        "--density", str(tmp_path / "absent.csv")]) == 1
+
+
+def test_missing_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert curves.main(["--figure", "dc", "--out", str(tmp_path / "out"),
+                        "--build", str(tmp_path / "build")]) == 1
+    assert not (tmp_path / "out" / "dc_transfer.png").exists()
