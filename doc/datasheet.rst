@@ -133,11 +133,15 @@ Two views are listed:
   (``signoff run signoff/mpd_tia.toml``), as the README's results table
   records them.
 - schematic: every block schematic, from ``signoff sim signoff/mpd_tia.toml
-  noise ac loop dc --corner tt,slow,fast --schematic -j 2``. The trim,
-  channel and supply benches were not run on the schematic for this sheet.
+  noise ac loop dc --corner tt,slow,fast --schematic -j 2`` and, for the
+  trim rows, ``signoff sim signoff/mpd_tia.toml trim --corner
+  tt,slow,fast --samples 30 --schematic -j 2``. The channel, drift and supply
+  benches were not run on the schematic for this sheet.
 
 The DC transimpedance row is the dc bench's transimpedance_kohm, from the
-curve run below for the extracted core and from the schematic run above.
+curve run below for the extracted core and from the schematic run above. The
+extracted netlist names its devices differently, so its mismatch samples are
+other draws than the schematic's, and only the ranges compare.
 
 .. list-table::
    :header-rows: 1
@@ -244,18 +248,36 @@ curve run below for the extracted core and from the schematic run above.
      - -0.204 to 0.018
      - -0.166 to 0.011
      - -0.166 to 0.095
+   * -
+     -
+     - schematic
+     - -0.233 to 0.011
+     - -0.185 to 0.017
+     - -0.182 to 0.089
    * - offset_untrimmed, 30 samples (mV)
      - reported
      - extracted core
      - -0.25 to 1.17
      - -0.17 to 1.27
      - 0.17 to 1.55
+   * -
+     -
+     - schematic
+     - -0.02 to 1.29
+     - 0.07 to 1.37
+     - 0.40 to 1.68
    * - trim_range, 30 samples (mV)
      - at least 0
      - extracted core
      - 6.24 to 7.34
      - 4.85 to 6.07
      - 7.25 to 8.71
+   * -
+     -
+     - schematic
+     - 6.08 to 7.25
+     - 4.69 to 6.01
+     - 7.09 to 8.43
    * - channel_offset, 2 samples (mV)
      - -0.4 to 0.4
      - extracted core
