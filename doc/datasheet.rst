@@ -140,8 +140,9 @@ Two views are listed:
 
 The DC transimpedance row is the dc bench's transimpedance_kohm, from the
 curve run below for the extracted core and from the schematic run above. The
-extracted netlist names its devices differently, so its mismatch samples are
-other draws than the schematic's, and only the ranges compare.
+two views do not give the same mismatch draws (sample 1 at tt is 0.47 mV
+untrimmed on the extracted core and 0.94 mV on the schematic), so only the
+ranges compare.
 
 .. list-table::
    :header-rows: 1
