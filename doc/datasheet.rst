@@ -397,7 +397,10 @@ Cpd + Cin + Cf raises the density above about 500 kHz. About 90 % of the
 noise power lies above 200 kHz. Extracted core, Cpd = 3 pF, from ``signoff sim
 curves/mpd_tia_curves.toml noise_curve --corner tt,slow,fast --at cpd=3p
 --out build/datasheet/noise -j 2``. The script integrates the density itself
-and stops if its integral differs from ngspice's by more than 1 %.
+and stops if its integral differs from ngspice's by more than 1 %. Note that
+the sweep at 50 points a decade ends at 1.995 MHz, as the noise bench's
+does. Carrying the last density on to 2 MHz would add about 0.17 % to each
+total.
 
 DC transfer
 ~~~~~~~~~~~
