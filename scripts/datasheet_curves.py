@@ -13,7 +13,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib.ticker import NullFormatter, ScalarFormatter  # noqa: E402
+from matplotlib.ticker import FormatStrFormatter, NullFormatter  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CURVES_CONFIG = "curves/mpd_tia_curves.toml"
@@ -345,7 +345,8 @@ def noise(out, build, jobs):
         bottom.semilogx(frequency, [value * 1e9 for value in running], color=CORNER_COLOURS[corner],
                         label=f"{corner}: {running[-1] * 1e9:.2f} nA")
     bottom.axhline(NOISE_LIMIT_NA, color="black", linestyle=":", label="limit 2.5 nA")
-    top.yaxis.set_major_formatter(ScalarFormatter())
+    top.set_yticks([0.5, 1, 2, 3, 5])
+    top.yaxis.set_major_formatter(FormatStrFormatter("%g"))
     top.yaxis.set_minor_formatter(NullFormatter())
     top.set_ylabel("Input noise (pA/rtHz)")
     top.set_title(f"Input current noise, Cpd 3 pF, {view}")
