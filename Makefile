@@ -12,6 +12,7 @@ include mk/rule_checks.mk
 include mk/noise.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 test: test-rtl test-python rule-checks
 
