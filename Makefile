@@ -11,8 +11,9 @@ include mk/layout.mk
 include mk/rule_checks.mk
 include mk/noise.mk
 include mk/crossings.mk
+include mk/model.mk
 
-test: test-rtl test-python rule-checks
+test: test-rtl test-python test-model rule-checks
 
 test-python:
 	$(PYTHON) -m pytest -q tests
