@@ -23,6 +23,7 @@ module model_trim #(
     logic rst_n, start, done, logic_clk;
     integer offsets, results, count;
     real offset_untrimmed, offset_trimmed;
+    real white, flicker;
 
     mpd_channel_rn #(.PARAMS(`PARAM_FILE), .SEED(7)) dut (.*);
 
@@ -68,8 +69,16 @@ module model_trim #(
             join
 
             // TRIMMED, CLOSED LOOP
+            // The offset is read with the current noise off, as an operating
+            // point would give it. The latch noise acted during the search.
+            white = dut.noise_white;
+            flicker = dut.noise_flicker;
+            dut.noise_white = 0;
+            dut.noise_flicker = 0;
             #20000;
             offset_trimmed = out - vref;
+            dut.noise_white = white;
+            dut.noise_flicker = flicker;
             if (STEP_CURRENT != 0) begin
                 ipd = STEP_CURRENT;
                 #20000;
