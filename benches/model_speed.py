@@ -32,34 +32,38 @@ def main():
     work = ROOT / "build" / "model"
     work.mkdir(parents=True, exist_ok=True)
 
-    # MODEL: search, then a 0 to 28 uA step, at the model's own 1 ns step
+    # MODEL, SEARCH AND A 0 TO 28 UA STEP
     subprocess.run(MODEL + ["--out", str(work / "speed_model")], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL, timeout=1800)
     params = work / "speed_model" / "spec" / "model" / "tt" / "channel_rn_cpd3p.params"
     offset_file = work / "speed_offset.txt"
     offset_file.write_text(f"{statistics.read_params(params)['vos0']:.6e}\n")
-    build = work / "model_speed.vvp"
-    result_file = work / "speed_result.txt"
-    compile_command = ["iverilog", "-g2012", "-s", "model_trim", "-o", str(build),
-                       f'-DPARAM_FILE="{params}"', f'-DOFFSET_FILE="{offset_file}"',
-                       f'-DRESULT_FILE="{result_file}"', "-Pmodel_trim.MODEL_STEP=1e-9",
-                       "-Pmodel_trim.STEP_CURRENT=28e-6", "rtl/mpd_channel_rn.sv", "rtl/mpd_trim_sar.sv",
-                       "benches/model_trim.sv"]
-    subprocess.run(compile_command, cwd=ROOT, check=True, timeout=300)
-    model_seconds = timed(["vvp", "-n", str(build)], stdout=subprocess.DEVNULL, timeout=3600)
-    statistics.read_results(result_file, 1)
+    model_seconds = {}
+    for step in ("1e-9", "200e-9"):
+        build = work / f"model_speed_{step}.vvp"
+        result_file = work / f"speed_result_{step}.txt"
+        compile_command = ["iverilog", "-g2012", "-s", "model_trim", "-o", str(build),
+                           f'-DPARAM_FILE="{params}"', f'-DOFFSET_FILE="{offset_file}"',
+                           f'-DRESULT_FILE="{result_file}"', f"-Pmodel_trim.MODEL_STEP={step}",
+                           "-Pmodel_trim.STEP_CURRENT=28e-6", "rtl/mpd_channel_rn.sv", "rtl/mpd_trim_sar.sv",
+                           "benches/model_trim.sv"]
+        subprocess.run(compile_command, cwd=ROOT, check=True, timeout=300)
+        model_seconds[step] = timed(["vvp", "-n", str(build)], stdout=subprocess.DEVNULL, timeout=3600)
+        statistics.read_results(result_file, 1)
 
     # TRANSISTORS
     channel_seconds = timed(CHANNEL + ["--out", str(work / "speed_channel")], stdout=subprocess.DEVNULL,
                             timeout=7200)
 
-    ratio = speed_ratio(channel_seconds, model_seconds)
-    (ROOT / args.out).write_text(
-        "Trim search and a 0 to 28 uA step at tt, wall time on one core (make model-speed)\n"
-        f"transistors: {' '.join(CHANNEL)}: {channel_seconds:.1f} s\n"
-        f"model: vvp of benches/model_trim.sv at a 1 ns step, parameters from {' '.join(MODEL)}: "
-        f"{model_seconds:.1f} s\n"
-        f"ratio: {ratio:.0f}\n")
+    lines = ["Trim search and a 0 to 28 uA step at tt, wall time on one core (make model-speed)",
+             f"transistors: {' '.join(CHANNEL)}: {channel_seconds:.1f} s",
+             f"model parameters: {' '.join(MODEL)}"]
+    for step, seconds in model_seconds.items():
+        lines.append(f"model, vvp of benches/model_trim.sv at a {float(step) * 1e9:g} ns step: {seconds:.1f} s, "
+                     f"ratio {speed_ratio(channel_seconds, seconds):.0f}")
+    lines.append("At 200 ns the step response is not resolved (the closed-loop bandwidth is above the step's "
+                 "Nyquist frequency), so that step serves trim runs only.")
+    (ROOT / args.out).write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":

@@ -327,12 +327,21 @@ spread of 1.44. That window sits about 0.03 mV lower than the model's,
 because each sample also carries its own LSB and gain, which the model holds
 at their nominal values.
 
+Speed
+-----
+
+``make model-speed`` times the same sequence, a trim search and a 0 to 28 uA
+step at tt, on one core (doc/model_speed.txt). The transistor transient
+(``signoff sim signoff/mpd_tia.toml channel --corner tt --samples 0``,
+extracted core) took 270 s. The model took 51.9 s at its 1 ns step, a ratio
+of 5, and 0.4 s at 200 ns, a ratio of 740. Icarus spends about 20 us a step on
+the model, so a chip-level run that needs only settled levels should set a
+coarse step.
+
 Not run
 -------
 
-- ``make model-speed`` (doc/model_speed.txt), which needs the channel's
-  transistor transient at tt, was not run.
 - The fault was not run through ``signoff run``, and model_bandwidth only in
-  the runs above, not in a full run of the configuration.
+  the three runs above, not in a full run of the configuration.
 - The model's integrated noise has not been compared with the ``.noise``
   figure, and the latch noise is set, not extracted.
