@@ -13,6 +13,7 @@ include mk/noise.mk
 include mk/crossings.mk
 include mk/flow.mk
 include mk/datasheet.mk
+include mk/model.mk
 
 test: test-rtl test-python rule-checks
 
