@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -139,24 +138,7 @@ FIGURE = re.compile(r"^(fuse_pin_code|fuse_trim_en|fuse_done|fuse_offset_mv)\s*=
 
 
 def parse_fuse_figures(log):
-    """Read the transient's figures; each must be there once, as a finite number."""
-    figures = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise ValueError(f"{name} printed twice")
-        number = float(value)
-        if not math.isfinite(number):
-            raise ValueError(f"{name} is {value}")
-        figures[name] = number
-    absent = [name for name in ("fuse_pin_code", "fuse_trim_en", "fuse_done", "fuse_offset_mv")
-              if name not in figures]
-    if absent:
-        raise ValueError("missing figures: " + ", ".join(absent))
-    return figures
+    return trim.read_echoed(log, FIGURE, ("fuse_pin_code", "fuse_trim_en", "fuse_done", "fuse_offset_mv"))
 
 
 def run_ngspice(deck_path, directory):

@@ -137,11 +137,11 @@ FIGURE = re.compile(r"^(offset_untrimmed_mv|offset_trimmed_mv|trim_code|trim_off
                     r"trim_offset_high_mv|drift_offset_[mp]\d+_mv) = (\S+)\s*$")
 
 
-def parse_figures(log, drift):
-    """Read the echoed figures; every expected one must be there once, as a finite number."""
+def read_echoed(log, pattern, expected):
+    """Figures echoed by a deck; every expected one must be there once, as a finite number."""
     figures = {}
     for line in log.splitlines():
-        match = FIGURE.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         name, value = match.groups()
@@ -151,14 +151,18 @@ def parse_figures(log, drift):
         if not math.isfinite(number):
             raise ValueError(f"{name} is {value}")
         figures[name] = number
-    expected = ["offset_untrimmed_mv", "offset_trimmed_mv", "trim_code",
-                "trim_offset_low_mv", "trim_offset_high_mv"]
-    if drift:
-        expected += [f"drift_offset_{'m' if t < 0 else 'p'}{abs(t)}_mv" for t in DRIFT_TEMPS]
     absent = [name for name in expected if name not in figures]
     if absent:
         raise ValueError("missing figures: " + ", ".join(absent))
     return figures
+
+
+def parse_figures(log, drift):
+    expected = ["offset_untrimmed_mv", "offset_trimmed_mv", "trim_code",
+                "trim_offset_low_mv", "trim_offset_high_mv"]
+    if drift:
+        expected += [f"drift_offset_{'m' if t < 0 else 'p'}{abs(t)}_mv" for t in DRIFT_TEMPS]
+    return read_echoed(log, FIGURE, expected)
 
 
 def range_margin(offset_low, offset_high):
