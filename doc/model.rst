@@ -171,8 +171,8 @@ that a missing, garbled, incomplete or unknown parameter file stops the run.
 Results
 -------
 
-``signoff sim signoff/mpd_tia.toml model --corner C`` (fast with
-``--out build/model/sim_fast``), mpd_core extracted by Magic, the other
+``signoff sim signoff/mpd_tia.toml model --corner tt,slow,fast -j 3``,
+with the trim DAC's 8.13 um unit, mpd_core extracted by Magic, the other
 cells on their schematics. signoff's line says "on the schematic" for these
 runs, while the run's cells.spice holds mpd_core "extracted by Magic".
 
@@ -184,13 +184,13 @@ runs, while the run's cells.spice holds mpd_core "extracted by Magic".
      - slow
      - fast
    * - bw_cpd1p5_mhz (model)
-     - 3.658
+     - 3.659
      - 2.947
-     - 4.758
+     - 4.757
    * - transistor_bw_cpd1p5_mhz
-     - 3.703
+     - 3.702
      - 2.964
-     - 4.827
+     - 4.826
    * - bw_cpd3p_mhz (model)
      - 3.868
      - 3.100
@@ -200,25 +200,25 @@ runs, while the run's cells.spice holds mpd_core "extracted by Magic".
      - 3.119
      - 5.028
    * - bw_error_pct (row model_bandwidth, at most 10)
-     - 1.235
-     - 0.63
-     - 1.42
+     - 1.219
+     - 0.624
+     - 1.423
    * - opamp_a0
-     - 2314
-     - 2411
-     - 1530
+     - 2310
+     - 2407
+     - 1526
    * - opamp_f_unity (MHz)
      - 21.9
      - 31.6
      - 17.8
    * - rf_kohm / cf_pf / cin_pf
-     - 24.98 / 1.950 / 0.989
-     - 27.21 / 2.144 / 1.023
-     - 22.73 / 1.756 / 0.975
+     - 24.98 / 1.950 / 0.992
+     - 27.21 / 2.144 / 1.024
+     - 22.73 / 1.756 / 0.971
    * - vos0_mv / lsb_mv
-     - 0.589 / 0.232
-     - 0.680 / 0.192
-     - 0.985 / 0.276
+     - 0.593 / 0.241
+     - 0.683 / 0.199
+     - 0.988 / 0.287
    * - latch_offset_mv
      - 3.125
      - 2.125
@@ -244,7 +244,8 @@ untrimmed offsets are drawn with fixed seeds from a normal distribution with
 the corner's own vos0 as its mean and a standard deviation of 0.314 mV, the
 spread of offset_untrimmed over the 30 samples of
 ``signoff sim signoff/mpd_tia.toml trim --corner tt`` (extracted core, values
--0.245 to 1.172 mV, mean 0.550 mV). The same spread is taken at slow and fast,
+-0.245 to 1.172 mV, mean 0.550 mV, run with the first 8.45 um DAC unit,
+which sets the step but hardly the spread). The same spread is taken at slow and fast,
 which have no 30-sample run of their own here. The trimmed offset is read in
 closed loop with the current noise off, as the trim bench's operating point
 reads it. Every line is in doc/trim_statistics.csv.
@@ -259,23 +260,23 @@ reads it. Every line is in doc/trim_statistics.csv.
      - Code
      - Code sigma
    * - tt
-     - -0.29 to 1.73
-     - -0.174 to 0.058
-     - 0.067
-     - 24 to 33
-     - 1.39
+     - -0.28 to 1.73
+     - -0.187 to 0.054
+     - 0.070
+     - 25 to 33
+     - 1.33
    * - slow
      - -0.25 to 1.58
-     - -0.145 to 0.046
-     - 0.055
-     - 23 to 33
-     - 1.65
+     - -0.156 to 0.043
+     - 0.057
+     - 24 to 33
+     - 1.59
    * - fast
      - 0.02 to 2.25
-     - -0.111 to 0.165
-     - 0.080
+     - -0.127 to 0.160
+     - 0.083
      - 24 to 32
-     - 1.20
+     - 1.15
 
 .. list-table:: Histogram of the trimmed offset, 0.05 mV bins
    :header-rows: 1
@@ -285,40 +286,41 @@ reads it. Every line is in doc/trim_statistics.csv.
      - slow
      - fast
    * - -0.20 to -0.15
-     - 128
-     - 0
+     - 151
+     - 41
      - 0
    * - -0.15 to -0.10
-     - 217
-     - 235
-     - 40
+     - 208
+     - 252
+     - 95
    * - -0.10 to -0.05
-     - 197
-     - 256
-     - 176
+     - 203
+     - 231
+     - 185
    * - -0.05 to 0
-     - 230
-     - 253
-     - 199
-   * - 0 to 0.05
-     - 202
-     - 256
+     - 214
+     - 273
      - 171
+   * - 0 to 0.05
+     - 206
+     - 205
+     - 166
    * - 0.05 to 0.10
-     - 26
+     - 18
      - 0
-     - 176
+     - 179
    * - 0.10 to 0.15
      - 0
      - 0
-     - 186
+     - 177
    * - 0.15 to 0.20
      - 0
      - 0
-     - 52
+     - 27
 
 Every trimmed offset lies within one LSB, well inside 0.4 mV. At the
-nominal offset the model and the transistors agree. The model's search at
+nominal offset the model and the transistors agreed in a comparison made
+with the first 8.45 um DAC unit. The model's search at
 vos0 = 0.589 mV (the tt parameter file) ends at code 29 with -0.108 mV, and
 ``signoff sim signoff/mpd_tia.toml trim --corner tt --samples 0`` (extracted
 core) gives 0.589 mV untrimmed, code 29 and -0.1065 mV trimmed. Over its 30
