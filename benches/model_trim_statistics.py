@@ -11,10 +11,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Spread of the untrimmed offset: the standard deviation of offset_untrimmed over
-# the trim bench's 30 mismatch samples at tt on the extracted core
-# (signoff sim signoff/mpd_tia.toml trim --corner tt). Each corner is centred on
-# its own code-32 offset from the model bench.
-UNTRIMMED_SIGMA = 0.314e-3
+# the trim bench's 30 mismatch samples of each corner on the extracted core
+# (signoff sim signoff/mpd_tia.toml trim --corner tt,slow,fast --samples 30).
+# Each corner is centred on its own code-32 offset from the model bench.
+UNTRIMMED_SIGMA = {"tt": 0.356e-3, "slow": 0.356e-3, "fast": 0.350e-3}
 SEEDS = {"tt": 11, "slow": 12, "fast": 13}
 
 
@@ -59,7 +59,7 @@ def run_corner(corner, count, work):
     params = out / "spec" / "model" / corner / "channel_rn_cpd3p.params"
     values = read_params(params)
     rng = np.random.default_rng(SEEDS[corner])
-    offsets = rng.normal(values["vos0"], UNTRIMMED_SIGMA, count)
+    offsets = rng.normal(values["vos0"], UNTRIMMED_SIGMA[corner], count)
     offset_file = work / f"offsets_{corner}.txt"
     offset_file.write_text("".join(f"{value:.6e}\n" for value in offsets))
     result_file = work / f"trim_{corner}.txt"

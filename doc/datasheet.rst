@@ -252,9 +252,9 @@ ranges compare.
    * -
      -
      - schematic
-     - -0.233 to 0.011
-     - -0.185 to 0.017
-     - -0.182 to 0.089
+     - -0.228 to 0.016
+     - -0.177 to 0.014
+     - -0.172 to 0.096
    * - offset_untrimmed, 30 samples (mV)
      - reported
      - extracted core
@@ -264,7 +264,7 @@ ranges compare.
    * -
      -
      - schematic
-     - -0.02 to 1.29
+     - -0.01 to 1.29
      - 0.07 to 1.37
      - 0.40 to 1.68
    * - trim_range, 30 samples (mV)
@@ -276,9 +276,9 @@ ranges compare.
    * -
      -
      - schematic
-     - 6.08 to 7.25
-     - 4.69 to 6.01
-     - 7.09 to 8.43
+     - 6.36 to 7.53
+     - 4.93 to 6.24
+     - 7.44 to 8.77
    * - channel_offset, 2 samples (mV)
      - -0.4 to 0.4
      - extracted core
@@ -339,28 +339,28 @@ benches were not run at the crossings.
      - ff_hot_low, 3 pF
    * - offset_trimmed, 30 samples (mV)
      - -0.4 to 0.4
-     - -0.232
+     - -0.235
      - ff_hot_low
    * - trim_range, 30 samples (mV)
      - at least 0
-     - 4.85
+     - 5.08
      - ss_bcs
    * - dac_step (nA)
      - 94 to 115
-     - 90.8, missed
-     - ss_hot_low
+     - 94.4 and 114.5
+     - ss_hot_low and ff_wcs
    * - opamp_gain (dB)
      - at least 70
      - 63.1, missed
      - ff_hot_low
    * - saturation_margin (mV)
      - at least 30
-     - -92.1, missed
+     - -91.8, missed
      - ff_hot_low
 
-At ss_hot_low the DAC step misses its window because the unit current falls
-hot, but gm1 falls with it, so a step is still 0.24 mV at the input and the
-trim holds. The dc bench on the schematic, before the core was drawn, gave a
+The DAC step spans 94.4 to 114.5 nA over the corners and crossings, inside
+its window, since the unit was shortened to 8.13 um (doc/blocks_bias_dac.rst).
+The dc bench on the schematic, before the core was drawn, gave a
 nonlinearity of 0.0064 % and 0.0044 % of full scale and a swing of 1.062 V
 and 1.027 V at ss_hot_low and ff_hot_low.
 
@@ -398,8 +398,8 @@ noise power lies above 200 kHz. Extracted core, Cpd = 3 pF, from ``signoff sim
 curves/mpd_tia_curves.toml noise_curve --corner tt,slow,fast --at cpd=3p
 --out build/datasheet/noise -j 2``. The script integrates the density itself
 and stops if its integral differs from ngspice's by more than 1 %. Note that
-the sweep at 50 points a decade ends at 1.995 MHz, as the noise bench's
-does. Carrying the last density on to 2 MHz would add about 0.17 % to each
+the curve's sweep at 50 points a decade ends at 1.995 MHz. The noise bench
+adds the last 5 kHz with a two-point sweep, which adds about 0.2 % to each
 total.
 
 DC transfer
@@ -419,10 +419,10 @@ Offset trim
 
 Each point is one mismatch sample, before trim (code 100000) and after the
 search, with the offset read in closed loop as V(pd) - V(vref). The
-untrimmed offsets spread with a sigma of 0.31 mV about a systematic part of
-0.55 mV at tt, 0.64 mV at slow and 0.95 mV at fast, well inside the DAC's
-range. After trim every sample lies within 0.21 mV, with a sigma of 0.06 to
-0.09 mV, and the codes found lie between 25 and 33. Extracted core, 30
+untrimmed offsets spread with a sigma of 0.35 mV about a systematic part of
+0.57 mV at tt, 0.66 mV at slow and 0.97 mV at fast, well inside the DAC's
+range. After trim every sample lies within 0.24 mV, with a sigma of 0.05 to
+0.08 mV, and the codes found lie between 25 and 32. Extracted core, 30
 samples a corner, from ``signoff sim signoff/mpd_tia.toml trim --corner
 tt,slow,fast --samples 30 --out build/datasheet/trim -j 2``.
 
@@ -438,10 +438,107 @@ density swept with the other at zero). The limit densities in
 doc/datasheet/noise_limit_density.csv are interpolated by the script in
 noise power.
 
-The trimmed offset over the real-number model's record of 1000 offsets
-(doc/datasheet/trim_statistics.png) is drawn by the same script from
-doc/trim_statistics.csv. That record is not in the tree yet, so the figure
-is not drawn, and ``make datasheet-curves`` stops before its first run.
+The trimmed offset over the real-number model's record of 1000 offsets a
+corner is drawn by the same script from doc/trim_statistics.csv (under
+Integration, with the model).
+
+Production trim
+---------------
+
+The input offset is trimmed once, at test, and the code is kept in fuses.
+The search is run by the trim logic (rtl/mpd_trim_sar.sv, synthesised into
+sg13g2_stdcell by flow/), which reads cmp and drives the channel's code and
+trim_en pins.
+
+.. list-table:: Trim logic pins
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - trim clock, 10 kHz during the search, rising edge
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - begins a search when high at a rising clk edge
+   * - cmp
+     - input
+     - the channel's cmp pin
+   * - fuse_load
+     - input
+     - puts fuse_code on the code pins while high, with no clock edge
+   * - fuse_code[5:0]
+     - input
+     - the code held in the fuses
+   * - code[5:0]
+     - output
+     - to the channel's code5 to code0 pins, offset binary
+   * - trim_en
+     - output
+     - to the channel's trim_en pin, high during a search
+   * - done
+     - output
+     - high once a search has finished, to the tester
+
+The channel's clk pin clocks the latch, which decides while that pin is high.
+It must take the inverse of the logic's clock (one kit inverter), so that each
+decision has settled half a period before the edge that samples it.
+
+At test:
+
+#. Isolate the photodiode. With the laser off only the dark current flows
+   into pd, as in every trim testbench.
+#. Power up with fuse_load low, and pulse rst_n low. The code is then
+   100000, with trim_en and done low. The offset read now, in closed loop,
+   is the untrimmed offset.
+#. Raise start for one rising clk edge, and lower it before the search ends.
+   trim_en rises at that edge. The sensing gate moves to vref, the loop
+   opens, and the mid-rail reference turns on (it settles within 3.2 us at
+   every corner and crossing, the midrail_settle row).
+#. Wait 24 clock edges from the start edge, 2.4 ms at 10 kHz. Each bit takes
+   a trial edge, a settling edge and three vote edges, and the majority of
+   the three votes decides it. At the 24th edge done rises and trim_en falls,
+   and the loop closes with the code found. The offset read now is the
+   trimmed offset.
+#. Read code[5:0], program it into the fuses, and stop the clock.
+
+At every power-up in the field the fuses drive fuse_code and fuse_load is
+held high. The code pins then show the fuse code at once, trim_en and done
+stay low, and the clock can stay stopped, which is the state of the
+supply_current row. No clock edge is needed. If fuse_load is to fall later,
+one rising clk edge while it is high stores the code first, otherwise the
+pins return to the stored code (100000 after reset). rst_n does not override
+fuse_load.
+
+The offsets of the datasheet are taken at these points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Taken
+     - Testbench
+   * - offset_untrimmed
+     - before trim, code 100000, loop closed
+     - trim (operating points, 30 samples)
+   * - offset_trimmed, trim_range
+     - after the search
+     - trim (the same search by operating points)
+   * - channel_offset
+     - after the search by the channel's own latch and logic
+     - channel (transient with the logic through d_cosim)
+   * - fuse_offset
+     - after a power-up with the fuse code and the clock stopped
+     - fuse (transient, code from the search)
+   * - offset_drift
+     - after a trim at 27 C, from -40 to 85 C
+     - drift
+
+FUSE_FIGURES
 
 Integration
 -----------
@@ -489,3 +586,60 @@ bandwidth, peaking and phase margin above hold with it. A larger load was
 not simulated. out rests at 0.2 V and reaches 0.90 V at 28 uA at tt, less
 at fast, where Rf is 22.7 kOhm. The highest output still within 0.2 % of the
 transfer line is 1.07 V at worst, at slow.
+
+Real-number model
+~~~~~~~~~~~~~~~~~
+
+rtl/mpd_channel_rn.sv is a SystemVerilog model of the channel with real
+arithmetic, for chip-level runs in Icarus (``iverilog -g2012``). It has the
+channel's pins: ipd and vref as ``real`` inputs, clk, trim_en and code[5:0]
+as logic inputs, out as a ``real`` output and cmp as a logic output. It
+models the op-amp's gain, poles and zero, the loop through Rf, Cf, Cpd and
+the input capacitance, the offset before trim with the DAC's step and
+half-step, the open-loop output during trim clamped to the rails, the input
+current noise (white and 1/f) as a seeded sequence, and the latch against
+mid-rail. Its equations and parameters are in doc/model.rst.
+
+The parameters come from block simulations of the extracted core at the
+corner in use. The model bench writes one file for each photodiode
+capacitance (channel_rn_cpd1p5.params and channel_rn_cpd3p.params) in its run
+folder:
+
+    signoff sim signoff/mpd_tia.toml model --corner tt
+
+benches/channel_rn_tt.params is the 3 pF file at tt. The file name is given
+to the instance as a literal or a macro, because Icarus 13 can't pass a
+string parameter on to an instance:
+
+.. code-block:: systemverilog
+
+    mpd_channel_rn #(.PARAMS(`PARAM_FILE), .SEED(1)) channel (
+        .ipd(ipd), .vref(vref), .clk(latch_clock), .trim_en(trim_en),
+        .code(code), .out(out), .cmp(cmp));
+
+The model steps at 1 ns. A run that needs only settled levels, such as a
+trim search, can set a coarser step after time 0 (``channel.step =
+200e-9;``), and a search then takes 0.4 s instead of 52 s. The same search
+and step on the transistors took 270 s at tt (doc/model_speed.txt, ``make
+model-speed``).
+
+MODEL_FIGURES
+
+The model leaves out the rise of the input noise at high frequency (the
+op-amp's voltage noise across Cpd + Cin), so its integrated noise is lower
+than the ``.noise`` figure, and the two were not compared. A change of code
+in closed loop does not ring through the loop, and leaving trim steps the
+output to its closed-loop value at once. The latch noise is set to 0.5 mV,
+not extracted.
+
+Trim record on the model
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: datasheet/trim_statistics.png
+
+``make trim-statistics`` runs the trim logic on the model over 1000 seeded
+offsets a corner, drawn about each corner's own offset at code 100000 with
+the 0.314 mV spread of the 30-sample trim run at tt. Every trimmed offset
+lies within -0.187 to 0.160 mV, inside one LSB, and the codes found lie
+between 24 and 33. The record is doc/trim_statistics.csv (model view), and
+the picture is drawn by ``make datasheet-curves``.
