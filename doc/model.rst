@@ -241,12 +241,10 @@ Trim statistics
 (rtl/mpd_trim_sar.sv, with fuse_load held low) searches the code on the model
 for 1000 offsets a corner, at a model step of 200 ns and a 10 kHz clock. The
 untrimmed offsets are drawn with fixed seeds from a normal distribution with
-the corner's own vos0 as its mean and a standard deviation of 0.314 mV, the
-spread of offset_untrimmed over the 30 samples of
-``signoff sim signoff/mpd_tia.toml trim --corner tt`` (extracted core, values
--0.245 to 1.172 mV, mean 0.550 mV, run with the first 8.45 um DAC unit,
-which sets the step but hardly the spread). The same spread is taken at slow and fast,
-which have no 30-sample run of their own here. The trimmed offset is read in
+the corner's own vos0 as its mean and the standard deviation of
+offset_untrimmed over the corner's 30 samples in the datasheet's trim run
+(``signoff sim signoff/mpd_tia.toml trim --corner tt,slow,fast --samples 30``,
+extracted core): 0.356 mV at tt and slow and 0.350 mV at fast. The trimmed offset is read in
 closed loop with the current noise off, as the trim bench's operating point
 reads it. Every line is in doc/trim_statistics.csv.
 
@@ -260,23 +258,23 @@ reads it. Every line is in doc/trim_statistics.csv.
      - Code
      - Code sigma
    * - tt
-     - -0.28 to 1.73
-     - -0.187 to 0.054
-     - 0.070
-     - 25 to 33
-     - 1.33
-   * - slow
-     - -0.25 to 1.58
-     - -0.156 to 0.043
-     - 0.057
+     - -0.40 to 1.88
+     - -0.187 to 0.053
+     - 0.071
      - 24 to 33
-     - 1.59
+     - 1.49
+   * - slow
+     - -0.37 to 1.70
+     - -0.157 to 0.042
+     - 0.058
+     - 23 to 34
+     - 1.79
    * - fast
-     - 0.02 to 2.25
+     - -0.09 to 2.39
      - -0.127 to 0.160
      - 0.083
      - 24 to 32
-     - 1.15
+     - 1.26
 
 .. list-table:: Histogram of the trimmed offset, 0.05 mV bins
    :header-rows: 1
@@ -286,37 +284,37 @@ reads it. Every line is in doc/trim_statistics.csv.
      - slow
      - fast
    * - -0.20 to -0.15
-     - 151
-     - 41
+     - 186
+     - 38
      - 0
    * - -0.15 to -0.10
-     - 208
-     - 252
-     - 95
+     - 179
+     - 243
+     - 111
    * - -0.10 to -0.05
-     - 203
-     - 231
-     - 185
+     - 209
+     - 228
+     - 162
    * - -0.05 to 0
-     - 214
-     - 273
-     - 171
+     - 207
+     - 275
+     - 178
    * - 0 to 0.05
      - 206
-     - 205
-     - 166
+     - 218
+     - 182
    * - 0.05 to 0.10
-     - 18
+     - 14
      - 0
-     - 179
+     - 170
    * - 0.10 to 0.15
      - 0
      - 0
-     - 177
+     - 168
    * - 0.15 to 0.20
      - 0
      - 0
-     - 27
+     - 30
 
 Every trimmed offset lies within one LSB, well inside 0.4 mV. At the
 nominal offset the model and the transistors agreed in a comparison made
