@@ -639,7 +639,7 @@ Trim record on the model
 
 ``make trim-statistics`` runs the trim logic on the model over 1000 seeded
 offsets a corner, drawn about each corner's own offset at code 100000 with
-the 0.314 mV spread of the 30-sample trim run at tt. Every trimmed offset
-lies within -0.187 to 0.160 mV, inside one LSB, and the codes found lie
-between 24 and 33. The record is doc/trim_statistics.csv (model view), and
+the spread of the corner's 30 samples in the trim run above (0.35 to
+0.36 mV). Every trimmed offset lies within -0.187 to 0.160 mV, inside one
+LSB, and the codes found lie between 23 and 34. The record is doc/trim_statistics.csv (model view), and
 the picture is drawn by ``make datasheet-curves``.
