@@ -25,7 +25,9 @@ Noise (benches/noise.sp)
 source. Only the dark current flows. We read:
 
 - ``in_rms_na``: ngspice's integrated input-referred noise (inoise_total, A rms over the
-  analysis range);
+  analysis range). The decade sweep ends on its last point below 2 MHz (1.995 MHz), so a
+  second sweep of two points from there to 2 MHz adds the rest of the band in power, about
+  0.2 % of the total;
 - ``spot_1k_pa`` and ``spot_1meg_pa``: the input-referred density at 1 kHz and 1 MHz;
 - ``rf_rms_na``: the feedback resistor's own share, from ngspice's per-device summary. The
   resistor's noise is a current at the summing node, so its input-referred share is its own
