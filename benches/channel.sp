@@ -72,7 +72,9 @@ xchan vdd 0 pd vref ibias out ckl trim_en code5 code4 code3 code2 code1 code0 cm
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 100n 3m 0 100n
+* Steps of 50 ns at most, because with 100 ns one mismatch sample stopped at a
+* clock edge with a step too small (doc/failures/channel_timestep_at_clock_edge.rst).
+tran 50n 3m 0 50n
 
 * CODE
 let half = v(vdd)[length(time) - 1] / 2
