@@ -162,10 +162,13 @@ margin at every corner, because the wells at vdd raise |Vthp|.
      - 0.211 / 0.275
      - 0.211 / 0.232
 
-sat_margin_mv is -3.6 at tt (M3), -5.3 at slow (M3) and -91.9 at fast (Mc3
-at rest). At the crossing corners it is -92.1 (ff, 85 C, 1.08 V, Mc3 at
-rest), -66.4 (ss, 85 C, 1.08 V, wcs passives, M7 at 28 uA), -5.3 (ss with bcs
-passives) and -91.9 (ff with wcs passives), in doc/crossings.rst. The loads run at gm3/gm1 of
+The table was run with the first 8.45 um DAC unit, where sat_margin_mv was
+-3.6 at tt (M3), -5.3 at slow (M3) and -91.9 at fast (Mc3 at rest). With the
+8.13 um unit, whose extra 4 % of DAC current lands in the loads, it is -3.9,
+-5.5 and -91.6 in the release run of signoff/mpd_tia.toml, and at the
+crossing corners -91.8 (ff, 85 C, 1.08 V, Mc3 at rest), -66.4 (ss, 85 C,
+1.08 V, wcs passives, M7 at 28 uA), -5.5 (ss with bcs passives) and -91.6
+(ff with wcs passives), in doc/crossings.rst. The loads run at gm3/gm1 of
 0.66 at tt, 0.67 at slow and 0.64 at fast, and the noise at fast with 3 pF is
 1.77 nA rms (``sim noise --corner fast``).
 
