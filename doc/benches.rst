@@ -82,7 +82,7 @@ wire load).
 - ``a0_rest_db`` and ``a0_mid_db`` come from two more copies of the op-amp with its bias cell and
   DAC at the same code, loaded as in trim (Rf into an idle photodiode model, the latch, 2 pF).
   Each copy has inn held by a 1 GH inductor from its output, level-shifted so that out rests at
-  0.2 V or at vdd/2, and driven through 1 F from an AC source. The gain is |v(out)/v(inn)| at
+  0.2 V or at vdd/2, and driven through 1 F from an AC source. The gain is \|v(out)/v(inn)\| at
   1 Hz. ``a0_db`` is the smaller of the two.
 
 tests/test_loop_probe.py runs the deck's own analysis on an ideal two-pole loop with loading on

@@ -23,18 +23,18 @@ With clk held at either level there is no path from vdd to vss. In reset the
 tail switch is off, and after a decision each side has one device of its
 inverter pair off.
 
-=========== ============= ==================================================
-Device      W / L (um)    Reason
-=========== ============= ==================================================
-xm1, xm2    4 / 2         long L for matching; larger area raised the kick
-                          from the tail (doc/failures/latch_kickback_offset.rst)
-xm0         2 / 0.5       tail switch
-xm3, xm4    1 / 0.5       cross-coupled NMOS, L above minimum for matching
-xm5, xm6    1 / 0.5       cross-coupled PMOS
-xm7 to xm10 0.5 / 0.13    precharge of the outputs and of the pair's drains
-xbp, xbn    sg13g2_buf_1  isolate the StrongARM outputs from the SR latch
+=========== ============== ==================================================
+Device      W / L (um)     Reason
+=========== ============== ==================================================
+xm1, xm2    4 / 2          long L for matching; larger area raised the kick
+                           from the tail (doc/failures/latch_kickback_offset.rst)
+xm0         2 / 0.5        tail switch
+xm3, xm4    1 / 0.5        cross-coupled NMOS, L above minimum for matching
+xm5, xm6    1 / 0.5        cross-coupled PMOS
+xm7 to xm10 0.5 / 0.13     precharge of the outputs and of the pair's drains
+xbp, xbn    sg13g2_buf_1   isolate the StrongARM outputs from the SR latch
 xs, xr      sg13g2_nand2_1 SR output latch
-=========== ============= ==================================================
+=========== ============== ==================================================
 
 The testbench benches/blk_latch.sp clocks the latch from a 10 kHz pulse
 source with 5 ns edges through a kit inverter. The op-amp output is taken as
@@ -243,7 +243,7 @@ benches/logic.sh also runs the reset test (benches/logic_reset.sv) on the RTL
 and at gate level on the routed netlist with the kit's standard-cell Verilog,
 and reports reset_unknowns and idle_unknowns as the worse of the two. Icarus
 rejects the cells' specify blocks, so logic.sh writes a copy without them in
-which every delayed_ net is joined to its pin. A missing netlist, a missing or
+which every ``delayed_`` net is joined to its pin. A missing netlist, a missing or
 repeated figure line, a crash or a time-out (3000 clock edges) fails the
 script.
 

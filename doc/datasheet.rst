@@ -129,20 +129,18 @@ over the samples is given, and a pair of figures is for Cpd = 1.5 / 3 pF.
 Two views are listed:
 
 - extracted core: mpd_core from its layout (Magic, capacitance only), every
-  other block schematic. These figures are from the last CI run
-  (``signoff run signoff/mpd_tia.toml``), as the README's results table
-  records them.
+  other block schematic. These figures are from ``signoff run
+  signoff/mpd_tia.toml --release`` on 2026-12-25, the run that the README's
+  results table records. model_bandwidth compares the model with the
+  transistors of the extracted core at the same corner.
 - schematic: every block schematic, from ``signoff sim signoff/mpd_tia.toml
-  noise ac loop dc --corner tt,slow,fast --schematic -j 2`` and, for the
+  noise ac loop dc --corner tt,slow,fast --schematic -j 5`` and, for the
   trim rows, ``signoff sim signoff/mpd_tia.toml trim --corner
-  tt,slow,fast --samples 30 --schematic -j 2``. The channel, drift and supply
-  benches were not run on the schematic for this sheet.
+  tt,slow,fast --samples 30 --schematic -j 4``. The channel, fuse, drift,
+  supply and model benches were not run on the schematic for this sheet.
 
-The DC transimpedance row is the dc bench's transimpedance_kohm, from the
-curve run below for the extracted core and from the schematic run above. The
-two views do not give the same mismatch draws (sample 1 at tt is 0.47 mV
-untrimmed on the extracted core and 0.94 mV on the schematic), so only the
-ranges compare.
+The two views do not draw the same mismatch for a sample, because the
+netlists differ, so only the ranges compare.
 
 .. list-table::
    :header-rows: 1
@@ -156,27 +154,27 @@ ranges compare.
    * - input_noise (nA rms)
      - at most 2.5
      - extracted core
-     - 1.45 / 1.52
-     - 1.20 / 1.26
+     - 1.45 / 1.53
+     - 1.20 / 1.27
      - 1.69 / 1.77
    * -
      -
      - schematic
      - 1.45 / 1.52
-     - 1.20 / 1.26
+     - 1.20 / 1.27
      - 1.69 / 1.77
    * - input_noise_supply (nA rms)
      - at most 2.5
      - extracted core
-     - 1.67 / 1.78
+     - 1.68 / 1.78
      - 1.46 / 1.56
-     - 1.90 / 2.00
+     - 1.90 / 2.01
    * -
      -
      - schematic
-     - 1.67 / 1.77
-     - 1.45 / 1.55
-     - 1.89 / 2.00
+     - 1.67 / 1.78
+     - 1.45 / 1.56
+     - 1.90 / 2.00
    * - bandwidth (MHz)
      - at least 2
      - extracted core
@@ -191,10 +189,16 @@ ranges compare.
      - 4.77 / 4.98
    * - peaking (dB)
      - under 2
-     - both
-     - 0
-     - 0
-     - 0
+     - extracted core
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * -
+     -
+     - schematic
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
    * - phase_margin (deg)
      - at least 55
      - extracted core
@@ -207,12 +211,12 @@ ranges compare.
      - 80.9 / 75.3
      - 92.1 / 86.3
      - 70.1 / 64.7
-   * - DC transimpedance (kOhm)
-     - reported
-     - both
-     - 24.97
-     - 27.20
-     - 22.71
+   * - model_bandwidth (%)
+     - at most 10
+     - model against extracted core
+     - 1.22
+     - 0.62
+     - 1.42
    * - channel_gain_typical (kOhm)
      - 24.75 to 25.25
      - extracted core
@@ -230,7 +234,7 @@ ranges compare.
      - extracted core
      - 0.0015
      - 0.0011
-     - 0.0021
+     - 0.0022
    * -
      -
      - schematic
@@ -239,28 +243,34 @@ ranges compare.
      - 0.0022
    * - output_swing (V)
      - at least 0.9
-     - both
+     - extracted core
+     - 1.18
+     - 1.07
+     - 1.26
+   * -
+     -
+     - schematic
      - 1.18
      - 1.07
      - 1.26
    * - offset_trimmed, 30 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - -0.204 to 0.018
-     - -0.166 to 0.011
-     - -0.166 to 0.095
+     - -0.236 to 0.000
+     - -0.167 to 0.015
+     - -0.198 to 0.094
    * -
      -
      - schematic
      - -0.228 to 0.016
-     - -0.177 to 0.014
+     - -0.176 to 0.014
      - -0.172 to 0.096
    * - offset_untrimmed, 30 samples (mV)
      - reported
      - extracted core
-     - -0.25 to 1.17
-     - -0.17 to 1.27
-     - 0.17 to 1.55
+     - -0.19 to 1.21
+     - -0.11 to 1.30
+     - 0.23 to 1.61
    * -
      -
      - schematic
@@ -270,9 +280,9 @@ ranges compare.
    * - trim_range, 30 samples (mV)
      - at least 0
      - extracted core
-     - 6.24 to 7.34
-     - 4.85 to 6.07
-     - 7.25 to 8.71
+     - 6.53 to 7.65
+     - 5.08 to 6.40
+     - 7.61 to 8.93
    * -
      -
      - schematic
@@ -282,13 +292,19 @@ ranges compare.
    * - channel_offset, 2 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - -0.155 to -0.137
-     - -0.106 to 0.017
-     - -0.131 to -0.106
+     - -0.080 to -0.079
+     - -0.145 to -0.102
+     - -0.035 to -0.008
+   * - fuse_offset, 2 samples (mV)
+     - -0.4 to 0.4
+     - extracted core
+     - -0.175 to -0.009
+     - -0.167 to -0.029
+     - -0.121 to -0.066
    * - offset_drift, 30 samples (mV)
      - at most 1 (stretch)
      - extracted core
-     - 0.08 to 0.22
+     - 0.07 to 0.24
      -
      -
    * - supply_current (mA)
@@ -299,19 +315,25 @@ ranges compare.
      -
    * - opamp_gain (dB)
      - at least 70
-     - both
+     - extracted core
+     - 67.3
+     - 67.6
+     - 63.7
+   * -
+     -
+     - schematic
      - 67.3
      - 67.6
      - 63.7
    * - saturation_margin (mV)
      - at least 30
      - schematic
-     - -3.6
-     - -5.3
-     - -91.9
+     - -3.9
+     - -5.5
+     - -91.6
 
 Two rows are not met. The op-amp's open-loop gain is 63.7 dB at fast against
-70 dB, and its load stack leaves saturation at ff and 85 C. Both are
+70 dB, and its load stack leaves saturation at ff and 85 C (-91.6 mV). Both are
 recorded as out of reach after three attempts each
 (doc/failures/opamp_open_loop_gain.rst,
 doc/failures/opamp_saturation_margin.rst). The trim shift that the low gain
@@ -538,7 +560,14 @@ The offsets of the datasheet are taken at these points:
      - after a trim at 27 C, from -40 to 85 C
      - drift
 
-FUSE_FIGURES
+In the release run (extracted core), the offset before trim lies from -0.19
+to 1.61 mV over 30 samples a corner (offset_untrimmed). After the search it
+lies from -0.236 to 0.094 mV (offset_trimmed, 30 samples a corner), after the
+channel's own latch and logic have searched in transient from -0.145 to
+-0.008 mV (channel_offset, 2 samples a corner), and after a power-up from the
+fuse code with the clock stopped from -0.175 to -0.009 mV (fuse_offset,
+2 samples a corner). After a trim at 27 C the offset stays within 0.24 mV
+from -40 to 85 C (offset_drift, tt, 30 samples).
 
 Integration
 -----------
@@ -571,8 +600,8 @@ filtered inside the channel. Their noise must stay within:
 - 10 nV/rtHz white on vref;
 - 100 nV/rtHz white on vdd.
 
-With both at once the integrated input noise is 2.00 nA at worst (fast,
-3 pF, input_noise_supply, extracted core, CI run). Alone, each source takes
+With both at once the integrated input noise is 2.01 nA at worst (fast,
+3 pF, input_noise_supply, extracted core, release run). Alone, each source takes
 the channel to the 2.5 nA limit at about 21 nV/rtHz on vref or 391 nV/rtHz
 on vdd (fast, 3 pF, from doc/noise_vs_density.csv). The benches feed vref
 through 100 Ohm. A reference with a higher output resistance adds its
@@ -623,7 +652,29 @@ trim search, can set a coarser step after time 0 (``channel.step =
 and step on the transistors took 270 s at tt (doc/model_speed.txt, ``make
 model-speed``).
 
-MODEL_FIGURES
+.. list-table:: Closed-loop bandwidth, model and transistors (model bench, release run)
+   :header-rows: 1
+
+   * - Corner
+     - Model, 1.5 / 3 pF (MHz)
+     - Extracted core, 1.5 / 3 pF (MHz)
+     - Error, worse Cpd (%)
+   * - tt
+     - 3.66 / 3.87
+     - 3.70 / 3.92
+     - 1.22
+   * - slow
+     - 2.95 / 3.10
+     - 2.96 / 3.12
+     - 0.62
+   * - fast
+     - 4.76 / 4.97
+     - 4.83 / 5.03
+     - 1.42
+
+The model's bandwidth comes from a step simulated in Icarus, the transistors'
+from the ac bench's circuit at the same corner and Cpd, and the row
+model_bandwidth holds their difference within 10 %.
 
 The model leaves out the rise of the input noise at high frequency (the
 op-amp's voltage noise across Cpd + Cin), so its integrated noise is lower

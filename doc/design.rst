@@ -20,7 +20,7 @@ Op-amp
 The input pair M1/M2 is PMOS, because its inputs sit at 0.2 V. Each device is
 240 um / 1 um in 24 fingers of 10 um and carries 17.5 uA, so it runs in weak
 inversion with gm/Id near 25 at 27 C. The wells are tied to vdd, which raises
-|Vthp| through the body effect and lifts the tail node. The first-stage loads
+\|Vthp\| through the body effect and lifts the tail node. The first-stage loads
 are a long-L NMOS mirror (45 um / 4 um) under a low-voltage cascode, and the
 second stage is an NMOS common source M6 (60 um / 0.5 um) with a 200 uA PMOS
 source M7. Cc (3 pF) and Rz (2.6 kOhm rppd) compensate the loop. Every PMOS
@@ -79,7 +79,7 @@ runs at a Vgs only about 50 mV above its own vdss. Both stacks need about
 stay saturated at out = 0.2 V, gives Vgs6 = 0.275 V at rest and 0.232 V at
 28 uA. The fast corner at rest therefore binds, through Mc3. The input pair does not
 bind. Its source sits 0.2 V + Vsg1 above vss and M1 keeps more than 0.2 V of
-margin at every corner, because the wells at vdd raise |Vthp|.
+margin at every corner, because the wells at vdd raise \|Vthp\|.
 
 .. list-table:: Saturation margin Vds - Vdsat in mV, first cut (sim headroom, schematic)
    :header-rows: 1
@@ -278,7 +278,7 @@ Noise budget
 
 The budget is taken at the fast corner (85 C, Rf = 22.7 kOhm at bcs) with
 Cpd = 3 pF, from 1 kHz to 2 MHz. Any voltage noise en in series with the
-sensing gate reaches the input as en x |1/Rf + j 2 pi f Ct|, where Ct is Cpd +
+sensing gate reaches the input as en x \|1/Rf + j 2 pi f Ct\|, where Ct is Cpd +
 Cf + Cin, about 6 pF. The op-amp's input-referred noise was read from a .noise
 run of mpd_core as a follower with mpd_bias (``sim opamp_noise``): 13.3 nV/rtHz
 at 1 MHz and 81 nV/rtHz at 1 kHz at fast, 11.6 and 76 nV/rtHz at tt. The

@@ -6,7 +6,7 @@ What failed
 
 The model bench's step testbench, which passed its own string parameter on
 to the model (``mpd_channel_rn #(.PARAMS(PARAM_FILE))``), stopped at
-elaboration with "Unable to bind variable `PARAM_FILE'".
+elaboration with "Unable to bind variable \`PARAM_FILE'".
 
 Cause
 -----

@@ -6,7 +6,7 @@ What failed
 
 The trim residual budget needs an open-loop gain of at least 70 dB with the output anywhere from
 0.2 V to mid-rail, at every corner. The loop bench (schematic, 3 pF) measured the gains below. The first-stage gain,
-|v(ld_b)/v(inn)| at 1 Hz, was read from a copy of the same deck with ld_b saved.
+\|v(ld_b)/v(inn)\| at 1 Hz, was read from a copy of the same deck with ld_b saved.
 
 .. list-table::
    :header-rows: 1
