@@ -648,9 +648,10 @@ string parameter on to an instance:
 
 The model steps at 1 ns. A run that needs only settled levels, such as a
 trim search, can set a coarser step after time 0 (``channel.step =
-200e-9;``), and a search then takes 0.4 s instead of 52 s. The same search
-and step on the transistors took 270 s at tt (doc/model_speed.txt, ``make
-model-speed``).
+200e-9;``), and a search then takes 0.3 s instead of 52 s. The same search
+and step on the transistors took 556 s at tt with the extracted core, 11
+times the model at its 1 ns step (doc/model_speed.txt, ``make
+model-speed``, one core).
 
 .. list-table:: Closed-loop bandwidth, model and transistors (model bench, release run)
    :header-rows: 1

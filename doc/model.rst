@@ -333,8 +333,8 @@ Speed
 ``make model-speed`` times the same sequence, a trim search and a 0 to 28 uA
 step at tt, on one core (doc/model_speed.txt). The transistor transient
 (``signoff sim signoff/mpd_tia.toml channel --corner tt --samples 0``,
-extracted core) took 270 s. The model took 51.9 s at its 1 ns step, a ratio
-of 5, and 0.4 s at 200 ns, a ratio of 740. Icarus spends about 20 us a step on
+extracted core, steps of 50 ns at most) took 556 s. The model took 52.0 s at
+its 1 ns step, a ratio of 11, and 0.3 s at 200 ns, a ratio of about 1800. Icarus spends about 20 us a step on
 the model, so a chip-level run that needs only settled levels should set a
 coarse step.
 
