@@ -192,6 +192,7 @@ module logic_bench;
 
     // SEQUENCE
     real saved_lsb;
+    real saved_latch_offset;
     int  seed = 7321;
     int  expected;
 
@@ -229,12 +230,13 @@ module logic_bench;
         search_case("wrong third vote, trip 0.8 LSB above code 44", offset_for(44, 0.8), 3);
 
         // LATCH OFFSET AND NOISE
+        saved_latch_offset = channel.latch_offset;
         channel.latch_offset = 5e-3;
         channel.latch_noise = 2e-3;
         search_case("latch offset 5 mV, noise 2 mV rms", offset_for(20, 0.5), 0);
         channel.latch_offset = -5e-3;
         search_case("latch offset -5 mV, noise 2 mV rms", offset_for(45, 0.5), 0);
-        channel.latch_offset = 3.125e-3;
+        channel.latch_offset = saved_latch_offset;
         channel.latch_noise = 0.0;
 
         // TRIM_EN AND DONE SEQUENCE

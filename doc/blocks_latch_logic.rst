@@ -186,15 +186,17 @@ slow and fast on two samples. The deck keeps the instance order of the
 search's deck, so that both draw the same mismatch
 (doc/failures/fuse_bench_mismatch_order.rst).
 
-Figures from ``signoff sim signoff/mpd_tia.toml fuse --corner CORNER
---samples 2``, extracted core:
+Figures from the fuse bench in ``signoff run signoff/mpd_tia.toml
+--release`` (extracted core, 8.13 um DAC unit), and for the old logic from
+``signoff sim signoff/mpd_tia.toml fuse --corner CORNER --samples 2`` on a copy
+of the project with that logic and the first 8.45 um DAC unit:
 
 ======================= ================= ================= =================
 Figure (fuse)           tt                slow              fast
 ======================= ================= ================= =================
-code, pin_code          28 to 30          27 to 29          27 to 29
-offset_mv               -0.107 to -0.003  -0.059 to -0.012  -0.155 to -0.001
-offset_mv, old logic    0.471 to 0.827                      0.847 to 1.233
+code, pin_code          29 and 31         27 and 31         28 and 30
+offset_mv               -0.175 to -0.009  -0.167 to -0.029  -0.121 to -0.066
+offset_mv, old logic    0.471 to 0.827    not run           0.847 to 1.233
 ======================= ================= ================= =================
 
 The old logic, which took fuse_code only on an edge, was run once in a copy of

@@ -119,9 +119,10 @@ Findings
      - mpd_core is drawn (doc/layout.rst). signoff/mpd_tia.toml lists it
        with its layout, so every row of the channel runs on the extracted
        core. signoff/mpd_core.toml holds its DRC, LVS and input_noise with
-       the extracted core inside the channel. The model's agreement is not
-       built yet.
-     - every row of signoff/mpd_tia.toml; signoff/mpd_core.toml
+       the extracted core inside the channel. The real-number model is
+       compared with the extracted core at every corner and both Cpd values.
+     - every row of signoff/mpd_tia.toml, model_bandwidth among them;
+       signoff/mpd_core.toml
    * - D1
      - Load stack at ff, 85 C: Vds3 0.157 V against Vdsat3 0.170 V, the
        output cascode 0.105 V against 0.142 V, Mc3 0.054 V against 0.146 V.
@@ -155,8 +156,11 @@ Findings
      - fuse_load drives the code pins from fuse_code through a mux and
        holds trim_en and done low, without an edge. A rising clk edge while
        it is high also stores the code, which makes the load permanent. With
-       the old logic the fuse bench reads code 100000 and 0.47 to 0.83 mV at
-       tt (0.85 to 1.23 mV at fast); with the new one -0.107 to -0.003 mV (doc/failures/fuse_load_needs_an_edge.rst).
+       the old logic, run once on a copy with the first 8.45 um DAC unit, the
+       fuse bench read code 100000 and 0.47 to 0.83 mV at tt (0.85 to
+       1.23 mV at fast). With the new logic the release run of
+       signoff/mpd_tia.toml gives -0.175 to -0.009 mV over tt, slow and fast
+       (doc/failures/fuse_load_needs_an_edge.rst).
      - fuse_offset (fuse bench at tt, slow and fast, two samples);
        tests/test_trim_sar.sv (make test-rtl); logic_bench
    * - D4
@@ -177,5 +181,6 @@ Findings
      - Crossing runs kept the cold corner's dark current at 85 C.
      - minor
      - Each crossing corner carries the dark current of its temperature in
-       its params.
+       its params. The bias compliance, 0.32 V left to the chip's source at
+       slow, is stated in the datasheet (doc/datasheet.rst, Integration).
      - crossings/mpd_tia_crossings.toml, doc/crossings.rst

@@ -11,7 +11,7 @@ HEADER = """\
 
 * UNIT CELL
 .subckt mpd_trim_dac_cell vdd vbp out_a out_b gate_a gate_b
-xmu src vbp vdd vdd sg13_lv_pmos w={uw} l={ul} ng=1        $ 1/192 of the bias reference, long L for matching
+xmu src vbp vdd vdd sg13_lv_pmos w={uw} l={ul} ng=1        $ 54 nA at tt, L centres the step in 94 to 115 nA over corners; long L for matching
 xma out_a gate_a src vdd sg13_lv_pmos w={sw} l={sl} ng=1    $ steering switch, on while gate_a is low
 xmb out_b gate_b src vdd sg13_lv_pmos w={sw} l={sl} ng=1    $ steering switch, on while gate_b is low
 .ends mpd_trim_dac_cell

@@ -23,6 +23,9 @@ Fix
 
 fuse_load now drives the code pins through a mux from fuse_code, holds trim_en
 and done low, and is still taken into the code register by any rising edge
-while it is high. The same run on the new logic gives the sample's own code
-on the pins and -0.107 to -0.003 mV at tt, -0.155 to -0.001 mV at fast. The register stays on the one clock, and
-no set or reset flop is needed.
+while it is high. The same runs on the new logic, still with the first
+8.45 um DAC unit, gave the sample's own code on the pins and -0.107 to
+-0.003 mV at tt and -0.155 to -0.001 mV at fast. The release run of
+signoff/mpd_tia.toml, with the 8.13 um unit, gives -0.175 to -0.009 mV over
+tt, slow and fast. The register stays on the one clock, and no set or reset
+flop is needed.
