@@ -131,7 +131,7 @@ Run                                       Result
 ========================================= ====================================================
 mpd_opamp alone, drc, lvs, pex            DRC 0 errors, LVS match, 13676 um2
 mpd_trim_dac alone, drc, lvs, pex         DRC 0 errors, LVS match (206 devices, 12 ports),
-                                          6298 um2
+                                          6298 um2, with the first 8.45 um unit
 ``signoff run signoff/mpd_core.toml``     SIGNOFF PASS: DRC 0 errors, LVS match, pex,
                                           input_noise at most 1.77 nA rms (extracted),
                                           23102 um2
@@ -139,8 +139,8 @@ mpd_trim_dac alone, drc, lvs, pex         DRC 0 errors, LVS match (206 devices, 
 
 signoff does not run antenna rules, so we ran the kit's antenna deck on its own with
 ``python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
---path=build/layout/mpd_core.gds --topcell=mpd_core --antenna_only``, which reports no
-violations. Density rules were not run.
+--path=build/layout/mpd_core.gds --topcell=mpd_core --antenna_only`` on the core with the
+8.13 um DAC unit, which reports no violations. Density rules were not run.
 
 The extraction gives more wiring capacitance than the schematic's old wire loads. The table
 sums every capacitor on each net in the extracted netlists of the op-amp alone and of mpd_core.
