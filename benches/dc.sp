@@ -10,6 +10,7 @@ dc: DC transfer of the channel in both ranges, up to 1 mA of overload
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 .include circuits/mpd_channel.sp
 
 * SUPPLIES

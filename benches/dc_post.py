@@ -8,6 +8,7 @@ FULL_SCALE_A = 28e-6
 FULL_SCALE_HIGH_A = 280e-6
 RANGE_RATIO = 0.1
 TOLERANCE_FS = 0.002
+HEADROOM_FROM = 1.1
 DATA_FILE = "dc_transfer.txt"
 HIGH_FILE = "dc_transfer_high.txt"
 OVERLOAD_FILE = "dc_overload.txt"
@@ -115,8 +116,16 @@ def overload(currents, volts, sums, full_scale, full_scale_level, top=1e-3):
     if not beyond:
         raise TransferError("the overload sweep has no point past full scale")
     lowest = min(volts[k] for k in beyond)
+
+    # HEADROOM FROM 1.1 TIMES FULL SCALE
+    # The first sweep step past full scale only shows the slope there, so the
+    # clamp's own margin is read from a tenth past full scale, that point interpolated.
+    start = HEADROOM_FROM * full_scale
+    clear = [volts[k] for k, i in enumerate(currents) if i > start]
+    clear.append(level_at(currents, volts, start))
     return {
         "margin_mv": 1000 * (lowest - full_scale_level),
+        "headroom_mv": 1000 * (min(clear) - full_scale_level),
         "sum_min_v": min(sums[k] for k in beyond),
     }
 
@@ -150,6 +159,8 @@ def all_figures(directory):
                                               figures["overload_high_margin_mv"])
     figures["overload_sum_worst_v"] = min(figures["overload_sum_min_v"],
                                           figures["overload_high_sum_min_v"])
+    figures["overload_headroom_worst_mv"] = min(figures["overload_headroom_mv"],
+                                                figures["overload_high_headroom_mv"])
     return figures
 
 

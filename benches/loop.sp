@@ -10,6 +10,7 @@ loop: loop gain and phase margin at the sensing gate in both ranges, open-loop g
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 
 * SUPPLIES
 * The bench logic has its own supply so that it stays out of the channel's current.
@@ -50,14 +51,15 @@ xbn enable vdd_logic vdd_logic 0 sg13g2_buf_1
 * cells, connected exactly as mpd_channel.sp connects them. The only change is the
 * probe, which splits the sensing gate into sg_tg (the side of the summing-node and
 * Kelvin gates) and sg (op-amp inn side, with the reference gate and the wire load).
-xmodes vdd 0 high_range enable trim_en high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off mpd_modes
+xmodes vdd 0 high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off mpd_modes
 xbias vdd 0 ibias vbp enable_int powerdown mpd_bias
+xdelay vdd 0 enable_int vbp release hold mpd_delay
 xsum pd sg_tg sum_on sum_onb vdd 0 mpd_tgate
 xref vref_in sg trim_en trim_enb vdd 0 mpd_tgate
 xkel y sg_tg high highb vdd 0 mpd_tgate
 xcore vdd 0 vref_in sg out vbp code5 code4 code3 code2 code1 code0 trim_en high highb mpd_core
 xfb out pd y 0 high mpd_feedback
-xclamp vdd 0 pd out vref_in vbp clamp_off powerdown enable_int mpd_clamp
+xclamp vdd 0 pd out vref_in vbp clamp_off level_off powerdown hold release mpd_clamp
 xmid vdd 0 trim_en mid mpd_midrail
 xlatch vdd 0 clk out mid cmp mpd_latch
 xwp pd 0 cparasitic c=30f

@@ -43,7 +43,7 @@ RECOVERY_TOLERANCE = 1e-3
 # SUPPLIED CELLS
 # signoff hands these over in the netlist, so a copied deck must not include them again.
 SUPPLIED = ("mpd_core", "mpd_opamp", "mpd_trim_dac", "mpd_bias", "mpd_tgate", "mpd_midrail",
-            "mpd_latch", "mpd_feedback", "mpd_clamp", "mpd_modes")
+            "mpd_latch", "mpd_feedback", "mpd_clamp", "mpd_modes", "mpd_delay")
 
 
 # DECKS

@@ -10,6 +10,7 @@ noise: input-referred current noise of the channel at zero photocurrent, in both
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 .include circuits/mpd_channel.sp
 
 * REFERENCE AND SUPPLY NOISE DENSITIES

@@ -10,6 +10,7 @@ overload: recovery after the photocurrent steps from 1 mA back to full scale, ea
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 .include circuits/mpd_channel.sp
 
 * SUPPLIES

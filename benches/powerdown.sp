@@ -10,6 +10,7 @@ powerdown: summing node and output held at vss with 280 uA of light and enable l
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 .include circuits/mpd_channel.sp
 
 * SUPPLIES

@@ -10,6 +10,7 @@ supply: idle supply current with the trim clock stopped, in each range and in po
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 .include circuits/mpd_channel.sp
 
 * SUPPLIES

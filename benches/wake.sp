@@ -10,6 +10,7 @@ wake: output settling after enable rises, at zero light and at 28 uA
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 .include circuits/mpd_channel.sp
 
 * SUPPLIES

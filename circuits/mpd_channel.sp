@@ -1,10 +1,15 @@
 .subckt mpd_channel vdd vss pd vref ibias out clk trim_en code5 code4 code3 code2 code1 code0 cmp high_range enable
 
 * MODES
-xmodes vdd vss high_range enable trim_en high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off mpd_modes
+xmodes vdd vss high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off mpd_modes
 
 * BIAS
 xbias vdd vss ibias vbp enable_int powerdown mpd_bias
+
+* RELEASE DELAY
+* sum and S2 are released 1 to 2 us after enable, once the bias and the clamp
+* are up; out is released at once.
+xdelay vdd vss enable_int vbp release hold mpd_delay
 
 * SENSING-GATE SWITCHES
 * The sensing gate sg sits on the summing node in the low range, on y in the
@@ -21,7 +26,7 @@ xcore vdd vss vref sg out vbp code5 code4 code3 code2 code1 code0 trim_en high h
 xfb out pd y vss high mpd_feedback
 
 * SUMMING-NODE CLAMP AND POWER-DOWN SWITCHES
-xclamp vdd vss pd out vref vbp clamp_off powerdown enable_int mpd_clamp
+xclamp vdd vss pd out vref vbp clamp_off level_off powerdown hold release mpd_clamp
 
 * TRIM READOUT
 xmid vdd vss trim_en mid mpd_midrail

@@ -166,3 +166,153 @@ samples (`signoff sim signoff/mpd_tia.toml blk_dac --corner tt,slow,fast
 0.89 LSB, at tt, slow and fast. The DAC is therefore monotonic at all three
 corners. With the first 8.45 um unit, moving ld_a and ld_b together from 0.25 V to 0.6 V changed iunit_na by
 0.2 % at the slow corner.
+
+Release delay (mpd_delay)
+-------------------------
+
+When the channel wakes with light on the photodiode, the summing node and the
+range switch must stay held until the bias, the output stage and the overload
+clamp are up. mpd_delay raises release 1 to 2 us after enable rises and drops
+it as soon as enable falls, and hold is its complement. A threshold on vbp
+cannot tell when the bias is valid, because settled vbp runs from 0.55 V
+(slow) to 0.94 V (fast), and the trim clock is stopped in operation. We
+therefore time the delay from the bias current itself.
+
+======= ========= ==============================================================
+Port    Direction Function
+======= ========= ==============================================================
+enable  in        high while the channel is on (enable_int of mpd_modes)
+vbp     in        bias line of mpd_bias, held at vdd while enable is low
+release out       rises 1 to 2 us after enable, falls within a gate delay of it
+hold    out       complement of release
+======= ========= ==============================================================
+
+Five PMOS devices in series, each one finger (4.85 um / 0.5 um) of the bias
+reference, have their gates on vbp and charge the ramp node with a tenth of
+ibias, about 1 uA. Two cap_cmim of 26.8 um x 26.8 um (2.16 pF) hold the ramp,
+and an NMOS reset switch empties them while enable is low. Because vbp sits at
+vdd in power-down, the source is off at the same time, so nothing flows from
+vdd. The bias start-up lies inside the delay, since the ramp only starts once
+vbp has come down.
+
+The ramp is read by an inverter of our own, three 0.3 um NMOS and three
+0.45 um PMOS in series at the kit inverter's ratio. It trips at vdd/2 within
+2 % at every corner, as sg13g2_inv_1 does, but draws at most about 5 uA at
+ff and 85 C while the ramp passes slowly through its trip point, where
+sg13g2_inv_1 would draw 45 uA (scratch DC sweeps, schematic). Once the reader's
+output det starts to fall, a PMOS pair pulls the ramp to vdd, so det crosses
+the input window of the kit NOR in about 10 ns. The pair is cut by enb in
+power-down so that the reset switch never fights it. The NOR combines det with
+enb, so release falls within a gate delay of enable whatever the ramp is
+doing, and a kit inverter makes hold. Once release is high, the ramp sits at
+vdd and the source has no voltage across it, so only leakage remains.
+
+============= ==================== ========================================
+Device        W / L (um)           Reason
+============= ==================== ========================================
+xs0 to xs4    4.85 / 0.5, series   one reference finger each, ibias / 10
+xc0, xc1      26.8 x 26.8 cmim     2.16 pF, centres the delay in 1 to 2 us
+xrs           1 / 0.5              empties the ramp in about 30 ns
+xrn0 to xrn2  0.3 / 0.13, series   trips at vdd/2 with little crossover
+xrp0 to xrp2  0.45 / 0.13, series  1.5 times the NMOS, as in sg13g2_inv_1
+xfe, xfb      0.5 / 0.13           lift the ramp to vdd in about 30 ns
+============= ==================== ========================================
+
+Spread by hand
+~~~~~~~~~~~~~~
+
+The delay is the bias start-up tb (about 0.1 us) plus C Vtrip / I.
+
+=============== ================= ===========================================
+Factor          Range             Cause
+=============== ================= ===========================================
+I               1 uA within 5 %   ratio of like devices on vbp, so process
+                                  moves it only through short-channel effects
+C               1.95 to 2.38 pF   cap_cmim at bcs and wcs (0.9 and 1.1)
+Vtrip           0.54 to 0.66 V    vdd/2 at 1.08 and 1.32 V
+=============== ================= ===========================================
+
+At the main corners the supply and the capacitor partly cancel, since slow
+pairs 1.08 V with wcs capacitors and fast pairs 1.32 V with bcs capacitors.
+The crossings do not. The shortest case is 1.08 V with bcs capacitors
+(ff_hot_low, ss_bcs), 0.1 + 1.95 x 0.54 = 1.15 us, and the longest is 1.32 V
+with wcs capacitors (ff_wcs), 0.1 + 2.38 x 0.66 = 1.67 us, a ratio of 1.45
+inside the window's 2. With the current's 5 % the estimate runs from 1.1 to
+1.75 us. The other ways were estimated the same way and are no better:
+
+- An RC on rppd read at vdd/2 loses the supply, but rppd and cap_cmim go to
+  bcs or wcs together at every corner, so the passives alone spread by 1.49,
+  and about 2 MOhm of rppd is needed with 1 pF.
+- A trip point set by a Vgs at a copy of ibias moves from 0.38 V (fast) to
+  0.53 V (slow), in the same direction as the capacitor at both corners, for
+  a spread near 1.7.
+- A MOS gate capacitor follows the oxide (4 %) instead of the MIM corner, but
+  in power-down it holds the full supply across its oxide and draws gate
+  current.
+
+Testbench and results
+~~~~~~~~~~~~~~~~~~~~~
+
+In blk_delay, enable comes through a kit buffer from a 5 ns edge behind
+1 kOhm and drives an mpd_bias fed with 10 uA, so that vbp's own start-up lies
+inside the measured delay. vbp carries the PMOS gates that it drives in the
+channel (op-amp, clamp and DAC). release and hold each carry two 12 um and one
+20 um NMOS gate (L = 0.13 um) and two kit inputs. mpd_delay has its own supply
+branch, so the bias block's current is not counted. enable rises at 5 us,
+falls at 10 us and rises again at 12 us, so the second wake-up follows a
+power-down of only 2 us.
+
+- ``delay_us``: enable rise to release rise at vdd/2, the longer of the two
+  wake-ups;
+- ``reset_ns``: enable fall to release fall;
+- ``idd_off_na``: mean supply current with enable low, before the first wake-up;
+- ``idd_settled_na``: mean supply current once release is high;
+- ``idd_peak_ua``: highest supply current from 50 ns after enable to 10 ns
+  before release;
+- ``edge_charge_pc``: charge drawn by the snap and the output edges, from 10 ns
+  before to 190 ns after release;
+- ``vbp_settle_us``: time after enable at which vbp comes within 1 mV and
+  stays there.
+
+Every time measured starts at -1, and a figure is printed only when all of
+its measures have replaced their starting values.
+
+The figures below come from the schematic, with ``signoff sim
+build/h2/delay.toml blk_delay --corner tt,slow,fast -j 2 --out build/h2/run``
+and the same command with ``--corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs``.
+build/h2/delay.toml lists mpd_bias and mpd_delay, this bench, the three
+corners of signoff/mpd_tia.limits.toml and the four crossings of
+crossings/mpd_tia_crossings.toml.
+
+================ ====== ====== ====== ========== ========== ====== ======
+Figure           tt     slow   fast   ff_hot_low ss_hot_low ss_bcs ff_wcs
+================ ====== ====== ====== ========== ========== ====== ======
+delay_us         1.500  1.629  1.401  1.200      1.507      1.361  1.686
+second wake (us) 1.498  1.625  1.400  1.200      1.506      1.356  1.686
+reset_ns         0.32   0.49   0.24   0.32       0.49       0.48   0.24
+idd_off_na       2.03   0.16   24.6   10.2       0.45       0.16   24.6
+idd_settled_na   2.11   0.15   42.6   27.2       1.10       0.15   42.6
+idd_peak_ua      3.33   1.99   8.60   3.69       1.82       1.78   9.16
+edge_charge_pc   1.47   1.32   1.63   1.25       1.37       1.10   1.95
+vbp_settle_us    0.20   0.18   0.21   0.21       0.21       0.18   0.21
+================ ====== ====== ====== ========== ========== ====== ======
+
+The delay runs from 1.20 us (ff_hot_low) to 1.69 us (ff_wcs), close to the
+estimate, which leaves 20 % to the lower limit and 16 % to the upper one. The
+second wake-up is within 5 ns of the first, so 2 us of power-down resets the
+block fully. With eight mismatch samples (``--samples 8`` with the same
+configuration) the delay spread from 1.43 to 1.54 us at tt, 1.15 to 1.23 us at
+ff_hot_low and 1.61 to 1.72 us at ff_wcs. In the bench vbp settles in 0.18 to
+0.21 us, against 0.26 us at tt in the channel, so the delay in the channel
+should be a few tens of ns longer.
+
+The supply current with enable low and after the release is leakage. Most of
+it at tt is the gate current of the loads, and without them (a scratch run of
+the same bench, schematic) idd_off_na is 0.42 at tt and 8.3 at fast, and
+idd_settled_na 0.50 and 26.2. idd_peak_ua is the 1 uA of the ramp plus the
+reader at its trip point and the start of the snap. In a scratch run with the
+reader and the NOR on supply branches of their own (schematic), the reader
+drew at most 5.3 uA at fast and more than 1 uA for 0.37 us, while the NOR drew
+more than 1 uA for 11 to 16 ns at tt, slow and fast, its peak of 80 uA at fast
+being mostly the charge of release and its loads. Most of edge_charge_pc is
+the snap lifting 2.16 pF from vdd/2 to vdd.

@@ -181,6 +181,43 @@ def test_overload_margin_known_answer():
     assert figures["sum_min_v"] == pytest.approx(0.15)
 
 
+def test_overload_headroom_known_answer():
+    # From 1.1 times full scale (30.8 uA) the line reads 0.97 V, 70 mV over 0.9 V,
+    # and the output only rises past it.
+    low_text, _ = overload_wrdata(1.0, 0.95)
+    sweep_points, (outs, sums) = dc_post.parse_columns(low_text, vectors=2)
+    figures = dc_post.overload(sweep_points, outs, sums, 28e-6, 0.9)
+    assert figures["headroom_mv"] == pytest.approx(70.0, rel=1e-6)
+
+
+def test_overload_headroom_sees_a_later_dip():
+    # A dip to 0.93 V at 500 uA sets the headroom, 30 mV, while the first point past
+    # full scale still gives 50 mV.
+    currents = [k * 2e-6 for k in range(501)]
+    outs = [0.93 if abs(i - 500e-6) < 1e-9 else min(0.2 + 25e3 * i, 1.0) for i in currents]
+    figures = dc_post.overload(currents, outs, [0.1] * len(outs), 28e-6, 0.9)
+    assert figures["headroom_mv"] == pytest.approx(30.0, rel=1e-6)
+    assert figures["margin_mv"] == pytest.approx(30.0, rel=1e-6)
+
+
+def test_overload_headroom_ignores_the_first_tenth():
+    # A dip at 29 uA lies inside the first tenth past full scale, so only the margin sees it.
+    currents = sorted([k * 2e-6 for k in range(501)] + [29e-6])
+    outs = [0.85 if abs(i - 29e-6) < 1e-12 else min(0.2 + 25e3 * i, 1.0) for i in currents]
+    figures = dc_post.overload(currents, outs, [0.1] * len(outs), 28e-6, 0.9)
+    assert figures["margin_mv"] == pytest.approx(-50.0, rel=1e-6)
+    assert figures["headroom_mv"] == pytest.approx(70.0, rel=1e-6)
+
+
+# At 1.1 times full scale the low range's sweep point is interpolated between 30 and
+# 32 uA (0.954 V with a 0.96 V top), while the high range's falls on 308 uA exactly.
+@pytest.mark.parametrize("top_low, top_high, worst_mv", [(0.96, 0.99, 54.0), (0.99, 0.96, 60.0)])
+def test_worst_headroom_in_both_orders(tmp_path, top_low, top_high, worst_mv):
+    write_all(tmp_path, top_low=top_low, top_high=top_high)
+    figures = dc_post.all_figures(str(tmp_path))
+    assert figures["overload_headroom_worst_mv"] == pytest.approx(worst_mv, rel=1e-4)
+
+
 def test_fold_back_gives_a_negative_margin():
     currents = [k * 2e-6 for k in range(501)]
     outs = [min(0.2 + 25e3 * i, 1.0) if i < 300e-6 else 0.6 for i in currents]

@@ -1,0 +1,70 @@
+step: steps from full scale into overload, 5 ns edges, one range a run
+.option method=gear reltol=1e-4
+.include circuits/mpd_opamp.sp
+.include circuits/mpd_trim_dac.sp
+.include circuits/mpd_core.sp
+.include circuits/mpd_bias.sp
+.include circuits/mpd_tgate.sp
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
+.include circuits/mpd_feedback.sp
+.include circuits/mpd_clamp.sp
+.include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
+.include circuits/mpd_channel.sp
+
+* RANGE
+* high is 0 for the low range and 1 for the high range, full scale follows it.
+.param full = {28u * (1 + 9 * high)}
+
+* SUPPLIES
+* The bench logic has its own supply so that it stays out of the channel's current.
+vsup vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+* PHOTODIODE
+* Full scale, then 1.1 times full scale, 3 times full scale and 1 mA, each
+* for 3 us with a microsecond at full scale between them.
+ipd pd 0 pwl(0 {full}
++ 1u {full} 1.005u {1.1 * full} 4u {1.1 * full} 4.005u {full}
++ 5u {full} 5.005u {3 * full} 8u {3 * full} 8.005u {full}
++ 9u {full} 9.005u 1m 12u 1m)
+idk pd 0 {idark}
+cpd pd 0 {cpd}
+rsh pd 0 1g
+
+* REFERENCE AND BIAS
+vref vref_src 0 {vref}
+rref vref_src vref_in 100
+iib vdd ibias {ibias}
+
+* CLOCK STOPPED, CLK LOW
+xclk clk vdd_logic vdd_logic 0 sg13g2_inv_1
+
+* TRIM PINS, TRIM_EN LOW AND CODE 100000
+xbe trim_en 0 vdd_logic 0 sg13g2_buf_1
+xb5 code5 vdd_logic vdd_logic 0 sg13g2_buf_1
+xb4 code4 0 vdd_logic 0 sg13g2_buf_1
+xb3 code3 0 vdd_logic 0 sg13g2_buf_1
+xb2 code2 0 vdd_logic 0 sg13g2_buf_1
+xb1 code1 0 vdd_logic 0 sg13g2_buf_1
+xb0 code0 0 vdd_logic 0 sg13g2_buf_1
+
+* RANGE AND ENABLE THROUGH KIT BUFFERS
+vrange range_src 0 {high * vdd}
+rrange range_src range_in 1k
+xbr high_range range_in vdd_logic 0 sg13g2_buf_1
+venable enable_src 0 {vdd}
+renable enable_src enable_in 1k
+xbn enable enable_in vdd_logic 0 sg13g2_buf_1
+
+* CHANNEL AND ADC LOAD
+xchan vdd 0 pd vref_in ibias out clk trim_en code5 code4 code3 code2 code1 code0 cmp high_range enable mpd_channel
+cadc out 0 2p
+
+.control
+save out pd
+tran 10n 12u 0 20n
+wrdata step_wave.txt v(out) v(pd)
+.endc
+.end

@@ -1,0 +1,68 @@
+wake_light: enable rises with zero light, full scale and 1 mA, one range a run
+.option method=gear reltol=1e-4
+.include circuits/mpd_opamp.sp
+.include circuits/mpd_trim_dac.sp
+.include circuits/mpd_core.sp
+.include circuits/mpd_bias.sp
+.include circuits/mpd_tgate.sp
+.include circuits/mpd_midrail.sp
+.include circuits/mpd_latch.sp
+.include circuits/mpd_feedback.sp
+.include circuits/mpd_clamp.sp
+.include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
+.include circuits/mpd_channel.sp
+
+* RANGE
+* high is 0 for the low range and 1 for the high range, full scale follows it.
+.param full = {28u * (1 + 9 * high)}
+
+* SUPPLIES
+* The bench logic has its own supply so that it stays out of the channel's current.
+vsup vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd}
+
+* PHOTODIODE
+* Each step of the light comes inside a power-down, so every wake-up starts
+* with the light already on.
+ipd pd 0 pwl(0 0 6.5u 0 6.505u {full} 12.5u {full} 12.505u 1m)
+idk pd 0 {idark}
+cpd pd 0 {cpd}
+rsh pd 0 1g
+
+* REFERENCE AND BIAS
+vref vref_src 0 {vref}
+rref vref_src vref_in 100
+iib vdd ibias {ibias}
+
+* CLOCK STOPPED, CLK LOW
+xclk clk vdd_logic vdd_logic 0 sg13g2_inv_1
+
+* TRIM PINS, TRIM_EN LOW AND CODE 100000
+xbe trim_en 0 vdd_logic 0 sg13g2_buf_1
+xb5 code5 vdd_logic vdd_logic 0 sg13g2_buf_1
+xb4 code4 0 vdd_logic 0 sg13g2_buf_1
+xb3 code3 0 vdd_logic 0 sg13g2_buf_1
+xb2 code2 0 vdd_logic 0 sg13g2_buf_1
+xb1 code1 0 vdd_logic 0 sg13g2_buf_1
+xb0 code0 0 vdd_logic 0 sg13g2_buf_1
+
+* RANGE AND ENABLE THROUGH KIT BUFFERS
+vrange range_src 0 {high * vdd}
+rrange range_src range_in 1k
+xbr high_range range_in vdd_logic 0 sg13g2_buf_1
+venable enable_src 0 pwl(0 0 1u 0 1.005u {vdd} 6u {vdd} 6.005u 0 7u 0 7.005u {vdd}
++ 12u {vdd} 12.005u 0 13u 0 13.005u {vdd})
+renable enable_src enable_in 1k
+xbn enable enable_in vdd_logic 0 sg13g2_buf_1
+
+* CHANNEL AND ADC LOAD
+xchan vdd 0 pd vref_in ibias out clk trim_en code5 code4 code3 code2 code1 code0 cmp high_range enable mpd_channel
+cadc out 0 2p
+
+.control
+save out pd
+tran 10n 18u 0 10n
+wrdata wake_wave.txt v(out) v(pd)
+.endc
+.end
