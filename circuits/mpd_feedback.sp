@@ -23,6 +23,6 @@ xcf2_2 y out cap_cmim w=36u l=36u                            $ Cf unit
 * RANGE SWITCH
 * The op-amp senses y, so Ron2 enters the gain only through Rf1, as
 * -Ron2/(Rf1 + Rf2).
-xs2 y high sum vss sg13_lv_nmos w=20u l=0.13u ng=4          $ about 40 Ohm at slow, 10 mV of bias shift at 280 uA
+xs2 y high sum vss sg13_lv_nmos w=20u l=0.13u ng=4          $ 39 Ohm at fast to 68 Ohm at slow, so at most 19 mV of bias shift at 280 uA
 
 .ends mpd_feedback

@@ -190,3 +190,55 @@ Results
 
 The figures of every row, with the run and the view (schematic or extracted) that made them,
 are in the README's results table.
+
+Mode transients (benches/step.sp, benches/wake_light.sp)
+--------------------------------------------------------
+
+Both decks write ``wrdata`` of v(out) and v(pd), so every line of the file holds time, out,
+time and sum. Their scripts share one reader (benches/waveform.py), which fails on a missing
+file, a line that is not four finite numbers, time columns that differ, a time that does not
+increase, fewer than 10 points, or a window that the waveform does not cover. Times on the
+command line are in seconds or carry one of the suffixes f, p, n, u and m. On any failure a
+script prints no figure and exits non-zero (tests/test_step_post.py, tests/test_wake_post.py).
+
+benches/step.sp holds the photocurrent at full scale and steps it up into overload three times
+with 5 ns edges, back to full scale between the steps. benches/step_post.py is given the start
+of each step (``--steps``), the end of the window in which the step is judged (``--ends``, before
+the current steps back down), a name for each step (``--names``) and the step that gives the
+entry figures (``--entry``). It prints, for each step NAME and then over the steps:
+
+===================== ===========================================================
+Figure                Value
+===================== ===========================================================
+full_scale_NAME_v     mean of out over the 100 ns before the step, less 1 mV
+out_low_NAME_v        lowest out from the step to the end of its window
+sum_low_NAME_v        lowest sum over the same window
+below_NAME_ns         total time in the window with out below full_scale_NAME_v
+overshoot_NAME_pct    overshoot of sum on its settled level, in % of the dip
+entry_ns              below_NAME_ns of the ``--entry`` step
+entry_sum_v           sum_low_NAME_v of the ``--entry`` step
+overshoot_pct         largest overshoot_NAME_pct
+out_low_v             lowest out_low_NAME_v
+sum_low_v             lowest sum_low_NAME_v
+===================== ===========================================================
+
+The output dips for a fraction of a nanosecond at the current edge, and the 1 mV under the
+mean absorbs that dip. The 100 ns must hold at least 3 points, and out must be still there
+(largest less smallest under 0.5 mV), or the script fails. below_NAME_ns adds every interval
+below the reference, with each crossing interpolated linearly between samples. If out is
+still below the reference at the end of the window, the time is undecided and the script fails.
+
+For the overshoot, the settled level is the mean of sum over the last 0.5 us of the window,
+which must hold at least 3 points with sum still (under 1 mV from largest to smallest). After
+the lowest sum in the window we take the highest excursion of sum above the settled level, or
+0 if it never goes above, and give it in percent of the settled level less the lowest sum. For
+a second-order clamp loop this is the usual overshoot, because each swing past the final
+value is that fraction of the one before. Where the settled level less the lowest sum is under
+0.5 mV, sum has not moved and the overshoot is given as 0.
+
+benches/wake_light.sp raises enable three times, in the dark, at full scale and at 1 mA, and
+lowers it between the wake-ups. benches/wake_post.py is given the rise of enable for each
+wake-up (``--events``), the end of its window (``--ends``) and a name for each (``--names``).
+For each wake-up NAME it prints ``out_low_NAME_v`` and ``sum_low_NAME_v``, the lowest out and
+sum from the rise of enable to the end of the window, and then ``out_low_v`` and
+``sum_low_v``, the lowest of each over the wake-ups.

@@ -332,8 +332,8 @@ add +Ron2/Rf2, about +1.4 %, which the planted fault fault_kelvin shows
 (range_ratio of +1.26 to +2.10 %, sim dc on the patched copy).
 
 S2 is an NMOS of 20 um at minimum length. It carries 90 % of the current in
-the high range, and 10 mV across it at 280 uA shifts the photodiode's bias
-only. In the low range S2 and TG3 are off, y follows out through Rf2, and
+the high range, and the 11 to 19 mV across it at 280 uA (39 to 68 Ohm, the
+table above) shifts the photodiode's bias only. In the low range S2 and TG3 are off, y follows out through Rf2, and
 S2's off capacitance adds a few tens of fF to Cf1.
 
 Output slice
@@ -428,17 +428,131 @@ A passive follower cannot hold sum here. Its current must span from about a
 nanoampere of leakage at rest to 1 mA, six decades, within the few hundred
 millivolts between vref and the point where junctions and the off switches
 conduct, and a MOS device needs about 90 mV a decade at 85 C in weak
-inversion alone. mpd_clamp therefore closes its own loop: a small amplifier
-(1 uA, a PMOS pair skewed 1:4) compares sum with vref and drives the gate of
-an NMOS follower from vdd onto sum. The skew puts its balance about
-n Ut ln 4 (36 to 55 mV over temperature, a hand estimate) below vref, where the main loop no longer holds sum,
-so the two loops never act together. In operation the amplifier's output
-sits within about 20 mV of vss, which holds the follower 0.2 V below its
-source. A 1 pF cap_cmim on the follower's gate is the clamp loop's dominant
-pole. The clamp is held off during trim and power-down.
+inversion alone. mpd_clamp therefore closes its own loop, with two paths onto
+sum:
+
+- a level amplifier (1 uA, a PMOS pair skewed 1:4) compares sum with vref and
+  drives the gate cg of a 40 um NMOS follower from vdd. Both halves of the
+  pair are mirrored onto cg, so cg can rise to within a few hundred
+  millivolts of vdd and the follower carries 1 mA at the level. The skew puts
+  the level about n Ut ln 4 below vref, where the main loop no longer holds
+  sum, so the two loops never act together. A 1 pF cap_cmim on cg is the
+  level loop's dominant pole;
+- a slew boost for fast falls. A second pair, skewed 1:27 in width, trips
+  about n Ut ln 27 below vref (86 to 130 mV over temperature, three times the
+  level's depth). Its output switches a 50 uA replica current from vbp onto
+  the gate fg of a second 40 um follower, ten times the replica, so the boost
+  follower carries about 500 uA with sum at vss and more below it. At rest
+  and in steady overload sum sits above the trip point and fg is held at
+  vss.
+
+In operation cg rests within 14 mV of vss at tt and 28 mV at ff and 85 C,
+and fg at vss, so both followers sit 0.17 V or more below their threshold.
+The clamp adds 2.26 nA of leakage on sum at fast, against 1.43 nA for the
+single follower before (``sim leak --corner fast``), and only gate and
+junction capacitance. The clamp is held off during trim and power-down.
 
 With the clamp, out stays above its full-scale level from full scale to 1 mA
-in both ranges, and sum stays at or above 0.03 V at 1 mA (sim dc at tt, slow
-and fast). vref sources no current in overload. A 5 ns step to 1 mA still
-pulls sum to about -0.43 V for the first nanoseconds, before the clamp's
-gate has risen, because 1 mA discharges the photodiode's 3 pF at 0.3 V/ns.
+in both ranges, and vref sources no current in overload. The dc bench reads
+the clamp's margin as the lowest out from 1.1 times full scale to 1 mA over
+the output at full scale (overload_margin), 63 to 70 mV over tt, slow and
+fast. sum settles 52 to 63 mV below vref at 3 times full scale and 67 to
+75 mV below at 1 mA (scratch copy of the step deck, extracted core).
+
+Level loop
+~~~~~~~~~~
+
+With the main loop open, sum sees the follower's gm_f, the feedback
+conductance G_s to the railed output (1/Rf1, 40 uS, in the low range and
+1/(Rf1 || Rf2), 0.4 mS, in the high range) and its capacitance C_s. The
+level amplifier is a transconductor Gm into cg, so the loop is::
+
+    L(s) = Gm / (s Cg) x gm_f / (gm_f + G_s + s C_s)
+
+an integrator and one pole p2 = (gm_f + G_s) / C_s. Gm is the pair's
+I_tail / (2 n Ut) at balance, about 15 uS at 27 C (12 to 18 uS from 85 to
+-40 C), and Cg is the 1 pF cap_cmim plus the follower's gate, so the
+crossover Gm / Cg is near 14e6 rad/s (2.2 MHz).
+
+C_s is Cpd + Cf1 + Cin plus wiring: 4.7 pF with 1.5 pF and 6.2 pF with 3 pF
+in the low range. In the high range S2 joins Cf2 to it, 10.6 and 12.1 pF.
+The follower carries the light less what the railed output stage still
+sends through Rf, from nothing just above full scale to about 1 mA:
+
+================  ========  ===================  ============
+follower current  gm_f      p2, low range, 3 pF  phase margin
+================  ========  ===================  ============
+1 uA              0.03 mS   11e6 rad/s           38 deg
+10 uA             0.3 mS    55e6 rad/s           76 deg
+100 uA            2.5 mS    0.4e9 rad/s          88 deg
+1 mA              8 mS      1.3e9 rad/s          89 deg
+================  ========  ===================  ============
+
+In the high range G_s alone puts p2 above 33e6 rad/s, a margin of 67 degrees
+or more at any follower current, and 1.5 pF only raises p2. The loop is
+therefore well damped everywhere except in a narrow band just past the
+output stage's limit in the low range (about 41 uA at tt), where the
+follower carries a few microamperes. None of the three steps of the rows
+lands there: 1.1 times full scale stays inside the output stage's range and
+3 times full scale leaves the follower about 40 uA. Steps to 1.5, 1.65 and
+1.8 times full scale (scratch deck, low range) settle without ringing at
+tt, slow and fast; at fast and 1.8 times the overshoot figure reads 36 to
+42 % because sum first dips 26 mV at the step's edge while the output slews
+to its rail, then comes down from above to the clamp's level.
+
+Entry into overload
+~~~~~~~~~~~~~~~~~~~
+
+A 5 ns step from full scale to 1 mA removes 0.97 mA x t^2 / 10 ns of charge
+from sum, so with C_s = 6 pF sum passes the boost's trip point about 2.5 ns
+after the step starts and would reach -0.3 V at about 5.6 ns, falling at
+0.17 V/ns after the edge. The level loop cannot help in that time, because
+its gate slews at 1 uA / 1 pF = 1 V/us. The boost is sized from this budget:
+
+- the comparator's pair at L = 0.13 um with 0.5 pF on its tail trips within
+  about 1 ns of sum passing its trip point;
+- a 2 um NMOS against a 1 uA load inverts it, and its PMOS switch passes the
+  replica current onto fg, which rises to about 0.55 V within 0.5 ns;
+- the boost follower then carries the light at sum near 0 V.
+
+On the extracted core sum's lowest point after the step is -0.065 to
+-0.163 V over both ranges, 1.5 and 3 pF and the three corners, and out
+stays below full scale for 4.6 to 12.0 ns (``sim step --corner
+tt,slow,fast``). The level loop then takes the current over within about
+0.5 us, sum rises above the trip point and the boost lets go. The two
+followers never fight, because the boost only acts below the level.
+
+Wake-up order
+-------------
+
+Waking with light on releases sum while the light still flows, and with 1 mA
+in the high range the output stage (about 500 uA) cannot carry it even with
+valid bias, so the clamp must, and it must be ready before sum is released.
+mpd_delay times the release from a current rather than a threshold on vbp,
+because settled vbp runs from 0.55 V at slow to 0.94 V at fast. A tenth of
+ibias, from five copies of the bias reference in series on vbp, charges
+2.2 pF of cap_cmim, and a reader at vdd/2 ends the wait 1.40 to 1.63 us after
+enable (release_delay, blk_delay bench), vbp's own start-up included. The
+order is:
+
+1. On enable the bias starts, the out pull-down lets go, and the boost
+   comparator is armed. The op-amp senses sum, still held at vss, so out
+   sits at its upper rail through the wait.
+2. After the delay, hold falls: sum's T switch opens, S2 may close, and the
+   level path is freed. The comparator has already tripped on sum at vss,
+   so the boost follower's gate rises as soon as its hold switch lets go and
+   catches the light within a nanosecond.
+
+While sum waits at vss the boost's 50 uA replica flows into its gate's hold
+switch; the level path is held off, because with sum at vss it would drive
+its follower into the T switch. enable low clears release within a gate
+delay and resets the delay's capacitor in about 30 ns, so a short power-down
+starts a full wait again.
+
+With zero light, full scale and 1 mA at each wake-up, out stays above
+-0.040 V and sum above -0.205 V at tt, slow and fast in both ranges with
+1.5 pF (``sim wake_light --corner tt,slow,fast``), and the output settles
+within 1 mV 1.90 to 2.02 us after enable (wake_time), against 0.45 to
+0.63 us before the delay was added. With 1 mA the T switch holds sum 92 mV
+below vss during the wait, inside the 0.3 V that keeps the NMOS switches on
+sum off.

@@ -9,7 +9,10 @@ read as a designer would and probed by single-bench runs, which found D1 to
 D6. The landed channel, with its core drawn, its model and its datasheet, was
 read once more and probed by short runs, which found E1 to E7. The plan of
 the second range and power-down was reviewed on its own, with short schematic
-decks, which found M1 to M7. The table keeps each failing case, its severity, the fix taken and the
+decks, which found M1 to M7. The landed modes were read and probed by short
+runs of the channel with the extracted core, which found F1 to F4, H1 and
+H2, and the plan that repairs their transients was reviewed once more with
+short decks, which found N1 to N6. The table keeps each failing case, its severity, the fix taken and the
 run that covers it. A fix that could not be completed is stated as such, and
 its row is in signoff/pending.
 
@@ -303,3 +306,99 @@ Findings
        transistors read in both ranges, and it recovers from overload within
        0.37 us, against 0.46 us for the transistors (doc/model.rst).
      - model bench (overload figures); tests/test_model_rn.py
+   * - F1
+     - A 5 ns step from full scale to 1 mA folds out back below full scale
+       for 60 to 130 ns and takes sum to -0.43 V, because the clamp's gate
+       slews at 1 V/us.
+     - serious
+     - A slew boost: a comparator skewed 1:27 on sum switches a 50 uA
+       replica onto a second follower's gate, so the step is caught within
+       a nanosecond. out stays below full scale for 4.6 to 12.0 ns and sum
+       stays above -0.163 V over both ranges, 1.5 and 3 pF, tt, slow and
+       fast (doc/design.rst, Entry into overload).
+     - overload_entry, overload_entry_sum (step bench)
+   * - F2
+     - Waking with light on drives out to -0.35 V and sum to -0.47 V,
+       because sum, out and S2 are released with the bias.
+     - serious
+     - mpd_delay releases sum and S2 1.40 to 1.63 us after enable, timed by
+       a tenth of ibias into 2.2 pF; out is released at once and the boost
+       is armed with the bias (doc/design.rst, Wake-up order). out stays
+       above -0.040 V and sum above -0.205 V.
+     - wake_output, wake_sum (wake_light bench); release_delay; the delay at
+       the four crossings in doc/crossings.rst
+   * - F3
+     - overload_output is one sweep step past full scale, not a clamp margin.
+     - minor
+     - overload_margin: the lowest out from 1.1 times full scale to 1 mA over
+       the output at full scale, the worse range, 63 to 70 mV.
+     - overload_margin; tests/test_dc_post.py
+   * - F4
+     - The feedback cell gave about 40 Ohm for Ron2 at slow, the design notes
+       66 to 68 Ohm.
+     - minor
+     - The comment gives 39 Ohm at fast to 68 Ohm at slow and at most 19 mV
+       of bias shift at 280 uA, as the notes do.
+     - circuits/mpd_feedback.sp, doc/design.rst
+   * - H2
+     - The high range's supply margin is 3 %: high_supply_current follows
+       ibias, so 10 % more bias current would reach about 0.66 mA.
+     - minor
+     - No change. The class-A second slice sets both this margin and
+       high_output_swing at fast, and a class-AB slice would change the
+       output stage that every row of the high range was met with. The
+       clamp's new paths add 2 uA at rest (0.593 mA at tt).
+     - high_supply_current (0.62 mA at tt with the 10 uA ibias)
+   * - N1
+     - A clamp that reaches threshold in 20 ns still leaves out below full
+       scale for about 60 ns, because S2 and TG3 conduct once sum is below
+       -0.3 V.
+     - serious
+     - The boost catches sum before -0.3 V: sum's lowest point is -0.065 to
+       -0.163 V after the 1 mA step.
+     - overload_entry_sum
+   * - N2
+     - A threshold on vbp cannot say the bias is valid: settled vbp runs from
+       0.55 V at slow to 0.94 V at fast.
+     - serious
+     - The release is timed by a current from vbp into a capacitor, read at
+       vdd/2, 1.40 to 1.63 us at tt, slow and fast and 1.20 to 1.69 us at
+       the crossings on the block bench.
+     - release_delay; doc/crossings.rst
+   * - N3
+     - The release order alone does not hold sum with 1 mA in the high
+       range, because the clamp is released from 0 V with sum.
+     - serious
+     - The boost comparator is armed on enable and trips on sum held at
+       vss, so its follower's gate rises as soon as the hold lets go; out is
+       released with the bias.
+     - wake_sum, wake_output (1 mA case); fault_release_order
+   * - N4
+     - A larger tail into a smaller gate capacitor raises the gate's rest
+       level, moves the clamp level and rings.
+     - serious
+     - The level amplifier keeps its 1 uA and 1 pF, now mirrored on both
+       sides so the gate reaches 1 mA of drive. The gate rests at 14 mV at
+       tt and 28 mV at ff and 85 C, the level lies 52 to 75 mV below vref
+       from 3 times full scale to 1 mA, and the overshoot is at most 9.5 %.
+       The loop is derived in doc/design.rst (Level loop).
+     - clamp_overshoot; sum_leakage (2.26 nA at fast); overload_margin
+   * - N5
+     - out dips for a fraction of a nanosecond through Cf1 at the step's
+       edge, so a full scale read at the step would count it.
+     - minor
+     - Full scale is the mean of out over the 100 ns before the step, less
+       1 mV.
+     - benches/step_post.py; tests/test_step_post.py
+   * - N6
+     - The supply current drawn while out waits for the release (0.56 to
+       0.60 mA) must go.
+     - minor
+     - The level path is held off during the wait, so only the boost's
+       50 uA replica flows into its gate's hold switch while sum is held.
+       The channel draws 0.17 to 0.20 mA during the wait at tt in both ranges
+       with zero light, full scale or 1 mA, less than at rest, because M6 is
+       off with out at its rail (scratch copy of the wake_light deck saving
+       the supply current).
+     - doc/design.rst, Wake-up order (no row)
+

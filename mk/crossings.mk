@@ -20,7 +20,7 @@ crossings: layout
 	test $$blocks -eq 0 && test $$trim -eq 0
 
 # The short benches of the second range, power-down and overload.
-CROSSING_MODE_BENCHES := dc range wake powerdown overload leak
+CROSSING_MODE_BENCHES := dc range wake powerdown overload leak step wake_light blk_delay
 
 .PHONY: crossings-modes
 
