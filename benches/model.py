@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import math
 import os
 import pathlib
@@ -10,7 +11,10 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import step_post  # noqa: E402
 import trim  # noqa: E402
+import wake_post  # noqa: E402
+from waveform import WaveformError, read_wrdata, windows  # noqa: E402
 
 CPDS = (("1p5", "1.5p", 1.5e-12), ("3p", "3p", 3e-12))
 PROBE_CPD = CPDS[-1]   # the summing node's capacitance, the noise and the overload are taken at 3 pF
@@ -39,6 +43,17 @@ OVERLOAD_START = 5e-6
 OVERLOAD_END = 25e-6
 OVERLOAD_STOP = 60e-6
 RECOVERY_TOLERANCE = 1e-3
+
+# OVERLOAD ENTRY AND WAKE-UPS
+# The windows of the step and wake_light benches in signoff/mpd_tia.toml, on
+# the same stimulus, with the 1.5 pF file as the wake rows take it.
+TRANSIENT_CPD = CPDS[0]
+STEP_WINDOWS = ("1u,5u,9u", "4u,8u,12u", "tenth,triple,milliamp")
+ENTRY_STEP = "milliamp"
+WAKE_WINDOWS = ("1u,7u,13u", "6u,12u,18u", "dark,full,overload")
+RELEASE_RISE = 20e-3   # V, sum this far above its lowest since enable rose marks the release
+RAIL_BAND = 10e-3      # V
+HELD_MARGIN = 20e-9    # s, out moves with the hold switch's edge just before sum rises
 
 # SUPPLIED CELLS
 # signoff hands these over in the netlist, so a copied deck must not include them again.
@@ -271,8 +286,8 @@ def offsets_deck(header, netlist, cells, vdd, vref, ibias, idark):
                       f".include {ROOT}/circuits/mpd_channel.sp", circuit, ".control", *lines, ".endc", ".end", ""])
 
 
-def channel_deck(header, netlist, cells, bench, cpd, control=None, extra=""):
-    """A channel bench's circuit as it stands (benches/ac.sp or noise.sp), with its own control block or another."""
+def channel_deck(header, netlist, cells, bench, cpd=None, control=None, extra=""):
+    """A bench's circuit as it stands (benches/ac.sp, noise.sp or blk_delay.sp), with its own control block or another."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
     body = []
     for line in text.splitlines()[1:]:
@@ -290,6 +305,9 @@ def channel_deck(header, netlist, cells, bench, cpd, control=None, extra=""):
         circuit = circuit[:start] + extra + "\n" + control + "\n.end\n"
     else:
         circuit = circuit[:start] + extra + "\n" + circuit[start:]
+    if cpd is None:
+        return "\n".join([f"* model bench: benches/{bench}.sp", f".include {header}", f".include {netlist}", cells,
+                          circuit, ""])
     return "\n".join([f"* model bench: benches/{bench}.sp at Cpd {cpd}", f".include {header}",
                       f".include {netlist}", cells, f".param cpd={cpd}", circuit, ""])
 
@@ -624,6 +642,62 @@ def recovery_time(times, values, release, tolerance):
     return float(times[outside[-1] + 1] - release)
 
 
+def release_wait(times, outs, sums, rise, end):
+    """Wait from a rise of enable to the release of sum, with out during and after it.
+
+    sum is released where it first rises RELEASE_RISE above its lowest since
+    the rise, interpolated. held_v is the lowest out over the second half of
+    the wait, up to HELD_MARGIN before the release, rail_ns the time from the
+    rise until out first comes within RAIL_BAND of held_v, and after_low_v the
+    lowest out from the release to the end of the window.
+    """
+    times = np.asarray(times, dtype=float)
+    outs = np.asarray(outs, dtype=float)
+    sums = np.asarray(sums, dtype=float)
+    if not len(times) == len(outs) == len(sums) or np.any(np.diff(times) <= 0):
+        raise ValueError("record is not in increasing time")
+    if not (np.all(np.isfinite(outs)) and np.all(np.isfinite(sums))):
+        raise ValueError("record has a value that is not finite")
+    if times[0] > rise or times[-1] < end or end <= rise:
+        raise ValueError(f"record does not cover {rise:g} to {end:g} s")
+    window = np.nonzero((times >= rise) & (times <= end))[0]
+    lowest = np.minimum.accumulate(sums[window])
+    above = np.nonzero(sums[window] - lowest >= RELEASE_RISE)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise ValueError(f"sum is not released between {rise:g} and {end:g} s")
+    index = window[above[0]]
+    level = lowest[above[0] - 1] + RELEASE_RISE
+    share = (level - sums[index - 1]) / (sums[index] - sums[index - 1])
+    release = times[index - 1] + share * (times[index] - times[index - 1])
+
+    held = (times >= rise + (release - rise) / 2) & (times <= release - HELD_MARGIN)
+    if held.sum() < 2:
+        raise ValueError("too few samples in the wait")
+    held_level = float(outs[held].min())
+    near = np.nonzero((times >= rise) & (np.abs(outs - held_level) <= RAIL_BAND))[0]
+    after = (times >= release) & (times <= end)
+    return {"wait_us": (release - rise) * 1e6, "held_v": held_level, "rail_ns": (times[near[0]] - rise) * 1e9,
+            "after_low_v": float(outs[after].min())}
+
+
+def wake_figures(times, outs, sums):
+    """Release figures of each wake-up, and the lowest out and sum from each rise, as wake_post gives them."""
+    events = windows(*WAKE_WINDOWS)
+    figures = {f"wake_{name}": value for name, value in wake_post.all_figures(times, outs, sums, events).items()}
+    for name, rise, end in events:
+        for key, value in release_wait(times, outs, sums, rise, end).items():
+            stem, unit = key.rsplit("_", 1)
+            figures[f"{stem}_{name}_{unit}"] = value
+    return figures
+
+
+def entry_figures(times, outs, sums):
+    """The step into 1 mA as step_post measures it."""
+    figures = step_post.all_figures(times, outs, sums, windows(*STEP_WINDOWS), ENTRY_STEP)
+    return {"entry_ns": figures["entry_ns"], "entry_out_low_v": figures[f"out_low_{ENTRY_STEP}_v"],
+            "entry_full_scale_v": figures[f"full_scale_{ENTRY_STEP}_v"], "entry_sum_v": figures["entry_sum_v"]}
+
+
 def error_pct(model, transistors):
     if transistors <= 0:
         raise ValueError("transistor bandwidth is not positive")
@@ -644,7 +718,7 @@ def worst(figures):
 PARAM_ORDER = ("vdd", "a0", "f_unity", "f_p2", "f_z", "rf", "cf", "cpd", "cin", "vos0", "lsb", "half_step",
                "trim_level", "vos_trip", "latch_offset", "latch_noise", "noise_white", "noise_flicker",
                "noise_voltage", "out_max", "sum_min", "a0_high", "f_unity_high", "f_p2_high", "f_z_high", "rf_high",
-               "cf_high", "cin_high", "out_max_high", "step")
+               "cf_high", "cin_high", "out_max_high", "release_us", "step")
 
 
 def params_text(values, comment):
@@ -688,6 +762,24 @@ def run_model(directory, name, params_path, **settings):
     return np.loadtxt(out_file, ndmin=2)
 
 
+def run_transients(directory, name, params_path, high):
+    """benches/model_overload_wake.sv on a parameter file in one range; the step and wake records as read_wrdata gives them."""
+    build = directory / f"{name}.vvp"
+    step_file = directory / f"{name}_step.txt"
+    wake_file = directory / f"{name}_wake.txt"
+    subprocess.run(["iverilog", "-g2012", "-s", "model_overload_wake", "-o", str(build),
+                    f"-Pmodel_overload_wake.HIGH_RANGE={int(high)}", f"-DPARAM_FILE=\"{params_path}\"",
+                    f"-DSTEP_FILE=\"{step_file}\"", f"-DWAKE_FILE=\"{wake_file}\"",
+                    str(ROOT / "rtl" / "mpd_channel_rn.sv"), str(ROOT / "benches" / "model_overload_wake.sv")],
+                   check=True, timeout=SIMULATION_TIMEOUT)
+    run = subprocess.run(["vvp", "-n", str(build)], cwd=directory, capture_output=True, text=True,
+                         timeout=SIMULATION_TIMEOUT)
+    (directory / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        sys.exit(f"model simulation {name} failed")
+    return read_wrdata(step_file, vectors=2), read_wrdata(wake_file, vectors=2)
+
+
 def figure(log, name):
     matches = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
     if len(matches) != 1:
@@ -698,7 +790,22 @@ def figure(log, name):
     return value
 
 
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser(description="Real-number model parameters from block simulations, and the "
+                                                 "model against the transistors. Run by signoff with no options.")
+    parser.add_argument("--wake", help="wrdata file of v(out) v(pd) from the wake_light bench: print its release "
+                                       "figures as the model's are printed, and stop")
+    args = parser.parse_args(argv[1:])
+    if args.wake:
+        try:
+            times, (outs, sums) = read_wrdata(args.wake, vectors=2)
+            figures = wake_figures(times, outs, sums)
+        except (OSError, UnicodeDecodeError, WaveformError, ValueError) as error:
+            sys.exit(f"model: {args.wake}: {error}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
     env = os.environ
     directory = pathlib.Path(env["SIGNOFF_DIR"])
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
@@ -753,6 +860,11 @@ def main():
     latch = read_columns(directory / "latch_q.txt", 2)
     latch_offset = latch_trip(latch[:, 0], latch[:, 1], vdd)
 
+    # RELEASE DELAY
+    # The longer of a first wake-up and one after a short power-down, as the release_delay row takes it.
+    log = ngspice(directory, "model_delay", channel_deck(header, netlist, cells, "blk_delay"))
+    release_us = figure(log, "delay_us")
+
     # OP-AMP IN PLACE, EACH RANGE AND CPD
     opamp = {}
     for cpd_tag, cpd_text, _ in CPDS:
@@ -768,7 +880,8 @@ def main():
         values = dict(vdd=vdd, cpd=value, vos0=offset_32, lsb=lsb, half_step=half_step, trim_level=trim_level,
                       vos_trip=vos_trip, latch_offset=latch_offset, latch_noise=LATCH_NOISE,
                       noise_white=noise_white, noise_flicker=noise_flicker, noise_voltage=noise_voltage,
-                      out_max=overload["low"], out_max_high=overload["high"], sum_min=sum_min, step=MODEL_STEP)
+                      out_max=overload["low"], out_max_high=overload["high"], sum_min=sum_min,
+                      release_us=release_us, step=MODEL_STEP)
         for range_name, _ in RANGES:
             suffix = "_high" if range_name == "high" else ""
             for name, number in opamp[range_name, cpd_tag].items():
@@ -828,6 +941,20 @@ def main():
         print(f"transistor_overload_out{suffix}_v = {overload[range_name]:.4f}")
         print(f"overload_recovery{suffix}_us = {recovery * 1e6:.3f}")
 
+    # OVERLOAD ENTRY AND WAKE-UPS, EACH RANGE
+    # The model on the stimulus of benches/step.sp and wake_light.sp, measured as their rows are.
+    for range_name, _ in RANGES:
+        suffix = "_high" if range_name == "high" else ""
+        step_record, wake_record = run_transients(directory, f"model_transients_{range_name}",
+                                                  params[TRANSIENT_CPD[0]], range_name == "high")
+        times, (outs, sums) = step_record
+        figures = entry_figures(times, outs, sums)
+        times, (outs, sums) = wake_record
+        figures.update(wake_figures(times, outs, sums))
+        for name, value in figures.items():
+            stem, unit = name.rsplit("_", 1)
+            print(f"{stem}{suffix}_{unit} = {value:.6g}")
+
     # PARAMETERS
     for range_name, _ in RANGES:
         suffix = "_high" if range_name == "high" else ""
@@ -845,7 +972,8 @@ def main():
     print(f"noise_white_pa = {noise_white * 1e12:.4f}")
     print(f"noise_voltage_nv = {noise_voltage * 1e9:.3f}")
     print(f"sum_min_v = {sum_min:.4f}")
+    print(f"release_us = {release_us:.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

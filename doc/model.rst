@@ -111,9 +111,22 @@ The modes act as in the channel:
   the next step and keeps the states, so the output settles to the new level
   through the loop.
 - enable low sets out and the summing node to 0 V and the first stage to its
-  low rail, and holds cmp low. At enable high the loop restarts from there.
-  The code lives in the logic and is not touched. The bias start-up of the
-  channel is not modelled.
+  low rail, and holds cmp low. The code lives in the logic and is not touched.
+- When enable rises, the channel's release delay (circuits/mpd_delay.sp)
+  keeps the summing node at vss and S2 and the second slice off. The model
+  does the same for release_us after the rise:
+
+      vs = 0 and vs' = 0, in the low range, while t - t_enable < release_us
+
+  The op-amp senses vss meanwhile, d = m + vref - g u, so p and u run to the
+  low range's top swing and out waits at out_max in either range. Then the
+  summing node is let go. Below sum_min it steps to sum_min, and the loop
+  settles from the rail as it does after an overload, or stays there at 1 mA.
+  enable low during the wait resets the states, and the next rise starts the
+  wait again. A model that starts with enable high at time zero starts at its
+  closed-loop rest, with no wait.
+- The bias start-up is not modelled, so out reaches its rail sooner than in
+  the channel (below).
 
 The latch evaluates while its clock pin is high and holds its decision
 through reset, so the model sets
@@ -146,8 +159,8 @@ trip predicts, and the loop settles to within 1 uV of that code's offset
 Parameters
 ----------
 
-Every name must be in the file once, one ``name value`` a line in SI units,
-with ``#`` comments. A missing file, a missing or unknown name, a name given
+Every name must be in the file once, one ``name value`` a line in SI units
+(release_us in microseconds, as its name says), with ``#`` comments. A missing file, a missing or unknown name, a name given
 twice, a line that does not parse or a value out of range stops the
 simulation with ``$fatal``. Each value is a module-level ``real`` of the same
 name, which a testbench may set after time 0 (``dut.vos0 = 1.5e-3;``). The
@@ -217,6 +230,12 @@ that they use changes.
      - ``.noise`` of benches/noise.sp at 3 pF, fitted from 1 kHz to 2 MHz as
        c0 + c1/f + c2 f^2; noise_voltage = sqrt(c2) / (2 pi Ct), and
        noise_voltage / Rf is taken out of the white part
+   * - release_us
+     - enable rise to the release of the summing node (us)
+     - transient of mpd_bias and mpd_delay with enable through a kit buffer
+       and the gates that vbp drives, benches/blk_delay.sp's own deck: the
+       longer of the delays at a first wake-up and after a 2 us power-down
+       (its delay_us)
    * - step
      - fixed time step (s)
      - 1e-9
@@ -254,10 +273,11 @@ Bench
 -----
 
 The command bench ``model`` (benches/model.py, cells mpd_core, mpd_bias,
-mpd_tgate, mpd_midrail, mpd_latch, mpd_feedback, mpd_clamp, mpd_modes) runs
-the simulations above in its own run folder through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, writes a parameter file for each Cpd, and simulates the
-model in Icarus (benches/model_step.sv). An error line in a deck's log, or a
+mpd_tgate, mpd_midrail, mpd_latch, mpd_feedback, mpd_clamp, mpd_modes,
+mpd_delay) runs the simulations above in its own run folder through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, writes a parameter file for each Cpd,
+and simulates the model in Icarus (benches/model_step.sv and
+benches/model_overload_wake.sv). An error line in a deck's log, or a
 missing, garbled or flat result, stops it.
 
 - Bandwidth. A step of 1 uA (10 uA in the high range) with the noise off. The
@@ -280,15 +300,28 @@ missing, garbled or flat result, stops it.
   ``transistor_overload_out_v`` the channel's output at 1 mA, and
   ``overload_recovery_us`` the time from the fall to full scale until out
   stays within 1 mV of its final value, each with ``_high`` for the high range.
+- Overload entry and wake-ups. benches/model_overload_wake.sv drives the
+  model with the 1.5 pF file as benches/step.sp and wake_light.sp drive the
+  channel, with the noise off, and adds a wake-up in which enable falls 0.6 us
+  into the wait and rises again 0.3 us later. step_post.py and wake_post.py
+  measure the records as they measure the channel's. The bench prints
+  ``entry_ns``, ``entry_out_low_v``, ``entry_full_scale_v`` and
+  ``entry_sum_v`` for the step from full scale to 1 mA, and
+  ``wake_out_low_NAME_v`` and ``wake_sum_low_NAME_v`` for each wake-up
+  (dark, full, overload) with their worst. For each wake-up it also prints
+  ``wait_NAME_us``, ``held_NAME_v``, ``rail_NAME_ns`` and
+  ``after_low_NAME_v``, defined in the table below, all with ``_high`` for
+  the high range. ``python3 benches/model.py --wake FILE`` prints the same
+  wake-up figures for the wake_wave.txt of a wake_light run.
 - The parameters: ``opamp_a0``, ``opamp_f_unity``, ``opamp_f_p2``,
   ``opamp_f_z`` (3 pF), ``rf_kohm``, ``cf_pf``, ``cin_pf``, the same with
   ``_high``, ``vos0_mv``, ``lsb_mv``, ``half_step_mv``, ``trim_level_v``,
   ``vos_trip_mv``, ``latch_offset_mv``, ``noise_white_pa``,
-  ``noise_voltage_nv`` and ``sum_min_v``.
+  ``noise_voltage_nv``, ``sum_min_v`` and ``release_us``.
 
 Rows model_bandwidth (bw_error_pct), model_bandwidth_high (bw_error_high_pct)
 and model_noise (noise_error_pct) hold each at most 10 % at tt, slow and fast.
-One corner takes about 60 s on one core.
+One corner takes about 80 s on one core.
 
 tests/test_model_bench.py checks the bandwidth against first- and
 second-order steps of known corner, the worst of two errors in both orders,
@@ -297,8 +330,10 @@ level crossings that bound the fit, the latch trip through a mixed step, the
 feedback network on an ideal and a Kelvin network, the open-loop shift and
 the half step on known sweeps, the noise fit, the Welch density on white
 noise and a tone, the band integral, the input-referred noise of a filtered
-white sequence, the recovery time of a known decay, and that garbled,
-missing, short, unsettled or flat inputs fail. tests/test_model_trim_search.py
+white sequence, the recovery time of a known decay, the wait of a known
+wake-up (also with sum dipping before it rises), the lowest out after the
+release in both orders, and that garbled, missing, short, unsettled or flat
+inputs and a sum that never rises fail. tests/test_model_trim_search.py
 runs the trim logic on the model at 200 ns. tests/test_model_rn.py runs
 tests/model_response.sv on tests/cases/channel_rn_known.params and compares
 the step in each range with the analytic one within 0.9 % of its final
@@ -306,14 +341,22 @@ value. It checks the sign of the offset in both modes and of the latch's
 offset, the null at vos_trip, that the range pin is ignored in trim,
 the output and summing node at 1 mA in each range and the recovery, the
 power-down and the wake-up, and that a missing, garbled, incomplete, unknown
-or out-of-range parameter file stops the run.
+or out-of-range parameter file stops the run, a file without release_us
+included. On benches/model_overload_wake.sv with release_us at 1.5 us it
+checks that the summing node stays at exactly vss for 1.5 us (within 1.5 ns)
+after each rise and is then let go, that out sits at out_max, not
+out_max_high, during the wait in either range, that the loop settles after
+the release, that enable low during the wait starts it again from the next
+rise, and that after the step from full scale to 1 mA out never falls below
+its full-scale level in either range. With benches/channel_rn_tt.params, whose
+op-amp has a zero in the right half-plane, the dip must stay under 0.5 mV.
 
 Results
 -------
 
-``signoff sim signoff/mpd_tia.toml model --corner C -j 1``, one corner at a
-time, on the working tree with the second range, power-down and overload
-clamp in, the trim reference at vdd/4 and the half-step cell of 0.56 of a
+``signoff sim signoff/mpd_tia.toml model --corner C``, one corner at a time,
+on the working tree with the overload clamp's slew boost and the release
+delay in, the trim reference at vdd/4 and the half-step cell of 0.56 of a
 unit. mpd_core is extracted by Magic and the other cells are on their
 schematics. signoff's line says "on the schematic" for these runs, while the
 run's cells.spice holds mpd_core "extracted by Magic". Every figure marked
@@ -327,49 +370,49 @@ run's cells.spice holds mpd_core "extracted by Magic". Every figure marked
      - slow
      - fast
    * - bw_cpd1p5_mhz (model) / transistor_bw_cpd1p5_mhz
-     - 3.723 / 3.727
-     - 2.954 / 2.977
-     - 4.833 / 4.876
+     - 3.727 / 3.733
+     - 2.957 / 2.980
+     - 4.838 / 4.882
    * - bw_cpd3p_mhz (model) / transistor_bw_cpd3p_mhz
-     - 3.932 / 3.939
-     - 3.100 / 3.133
-     - 5.014 / 5.066
+     - 3.934 / 3.943
+     - 3.102 / 3.136
+     - 5.014 / 5.065
    * - bw_error_pct (row model_bandwidth, at most 10)
-     - 0.186
-     - 1.051
-     - 1.012
+     - 0.220
+     - 1.076
+     - 1.017
    * - bw_high_cpd1p5_mhz (model) / transistor_bw_high_cpd1p5_mhz
-     - 7.777 / 7.887
-     - 6.232 / 6.460
-     - 9.920 / 10.081
+     - 7.778 / 7.888
+     - 6.234 / 6.464
+     - 9.914 / 10.075
    * - bw_high_cpd3p_mhz (model) / transistor_bw_high_cpd3p_mhz
-     - 8.003 / 8.103
-     - 6.366 / 6.605
-     - 10.211 / 10.322
+     - 8.003 / 8.102
+     - 6.369 / 6.608
+     - 10.203 / 10.313
    * - bw_error_high_pct (row model_bandwidth_high, at most 10)
-     - 1.397
-     - 3.612
-     - 1.604
+     - 1.392
+     - 3.630
+     - 1.599
    * - noise_na (model) / transistor_noise_na
-     - 1.518 / 1.530
-     - 1.260 / 1.270
-     - 1.763 / 1.778
+     - 1.519 / 1.532
+     - 1.261 / 1.272
+     - 1.765 / 1.780
    * - noise_error_pct (row model_noise, at most 10)
-     - 0.819
-     - 0.826
-     - 0.843
+     - 0.814
+     - 0.822
+     - 0.838
    * - overload_out_v (model) / transistor_overload_out_v
-     - 1.1846 / 1.1846
-     - 1.0683 / 1.0683
-     - 1.2984 / 1.2984
+     - 1.1857 / 1.1857
+     - 1.0696 / 1.0696
+     - 1.2991 / 1.2991
    * - overload_out_high_v (model) / transistor_overload_out_high_v
-     - 1.1083 / 1.1083
-     - 1.0176 / 1.0176
-     - 1.1593 / 1.1593
+     - 1.1174 / 1.1174
+     - 1.0265 / 1.0265
+     - 1.1706 / 1.1706
    * - overload_recovery_us / overload_recovery_high_us (model)
-     - 0.32 / 0.10
-     - 0.37 / 0.15
-     - 0.27 / 0.12
+     - 0.29 / 0.10
+     - 0.29 / 0.13
+     - 0.26 / 0.11
    * - opamp_a0 / opamp_a0_high
      - 1935 / 1301
      - 2060 / 1435
@@ -377,7 +420,7 @@ run's cells.spice holds mpd_core "extracted by Magic". Every figure marked
    * - opamp_f_unity / opamp_f_unity_high (MHz)
      - 21.4 / 20.3
      - 28.4 / 26.1
-     - 17.9 / 17.8
+     - 17.9 / 17.9
    * - rf_kohm / rf_high_kohm
      - 24.98 / 2.494
      - 27.21 / 2.715
@@ -387,9 +430,9 @@ run's cells.spice holds mpd_core "extracted by Magic". Every figure marked
      - 2.144 / 8.640
      - 1.756 / 7.060
    * - cin_pf / cin_high_pf
-     - 1.097 / 1.086
-     - 1.122 / 0.971
-     - 1.077 / 1.096
+     - 1.124 / 1.114
+     - 1.150 / 1.000
+     - 1.105 / 1.124
    * - vos0_mv / lsb_mv
      - 0.593 / 0.2415
      - 0.683 / 0.1990
@@ -405,11 +448,15 @@ run's cells.spice holds mpd_core "extracted by Magic". Every figure marked
    * - noise_white_pa / noise_voltage_nv
      - 0.816 / 11.5
      - 0.689 / 9.44
-     - 0.934 / 13.3
+     - 0.935 / 13.3
    * - sum_min_v
-     - 0.052
-     - 0.029
-     - 0.068
+     - 0.130
+     - 0.137
+     - 0.125
+   * - release_us
+     - 1.504
+     - 1.627
+     - 1.426
 
 The op-amp's a0 is its gain in the loop, where out carries Rf to a virtual
 ground, so it lies below the open-loop figure of the loop bench, and further
@@ -470,13 +517,81 @@ range. Both lie far inside the overload_recovery row's 20 us.
 Range change and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-These were compared once, by hand, at tt. A range change at 28 uA settles to
-within 1 mV in 0.09 us into the high range and 0.28 us back on the model (tt
-parameter file of the runs above), against 0.17 and 0.28 us on the range
-bench (``signoff sim signoff/mpd_tia.toml range wake --corner tt
---schematic``). After 3 us of power-down the model settles in 0.27 us at zero
-light and 0.26 us at 28 uA, and the wake bench gives 0.34 and 0.45 us. The
-model leaves out the bias start-up.
+These were compared once, at tt, before the release delay. A range change at
+28 uA settles to within 1 mV in 0.09 us into the high range and 0.28 us back
+on the model (tt parameter file of the runs above), against 0.17 and 0.28 us
+on the range bench (``signoff sim signoff/mpd_tia.toml range wake --corner tt
+--schematic``).
+
+Overload entry and wake-up with light
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model's figures are from ``signoff sim signoff/mpd_tia.toml model
+--corner tt`` (model, 1.5 pF parameter file), the transistors' from
+``signoff sim signoff/mpd_tia.toml step wake_light --corner tt`` (extracted
+core, other blocks schematic, 1.5 pF), on the same tree. The transistors'
+wait, rail and after-release figures were read from each run's wake_wave.txt
+by ``python3 benches/model.py --wake``. Each cell gives the low / high range.
+
+.. list-table:: Step from full scale to 1 mA with a 5 ns edge, tt, 1.5 pF
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - time below full scale less 1 mV (ns)
+     - 0 / 0
+     - 4.66 / 8.54
+   * - lowest out (V)
+     - 0.8995 / 0.8982 (full scale 0.8986 / 0.8973)
+     - 0.805 / 0.744
+   * - lowest sum (V)
+     - 0.130 / 0.130
+     - -0.156 / -0.101
+
+.. list-table:: Wake-ups with light, tt, 1.5 pF
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - wait from enable to the release of sum (us), each wake-up
+     - 1.508
+     - 1.510 to 1.515
+   * - out during the wait (V)
+     - 1.186
+     - 1.182 to 1.184
+   * - enable to out within 10 mV of that level (ns)
+     - 47.5
+     - 215 to 223
+   * - lowest out after the release, dark (V)
+     - 0.2006 / 0.2006
+     - 0.099 / 0.139
+   * - lowest out after the release, full scale (V)
+     - 0.8996 / 0.8983
+     - 0.889 / 0.860
+   * - lowest out after the release, 1 mA (V)
+     - 1.1857 / 1.1174
+     - 1.166 / 0.588
+   * - lowest out and sum from enable (V)
+     - 0 and 0
+     - -0.031 and -0.186 / -0.032 and -0.185
+
+The model holds the release delay of the transistors to within 8 ns and waits
+at the same level. It never goes below full scale on a step into overload,
+where the transistors fold back for 5 to 9 ns while the clamp takes over
+(doc/design.rst, "Entry into overload"): the model has no clamp dynamics and
+holds sum at sum_min at once. So a chip-level run on the model sees no
+fold-back that the transistors do not have, but it does not see the short
+one that they have. The same holds at the release: the transistors' sum
+swings when the hold switch opens, so out undershoots by 0.1 V in the dark,
+and in the high range at 1 mA it passes through 0.59 V for about 70 ns
+before it rises to its overload level, which the model leaves out. The
+model reaches its waiting level in 47.5 ns against about 220 ns, because
+the bias start-up is not modelled. In the dark and at full scale the
+transistors come within 10 mV of the model's level about 0.25 us after the
+release; at 1 mA in the high range out is still 20 mV below its overload
+level 0.3 us after the release and reaches it 0.7 us after.
 
 Trim statistics
 ---------------

@@ -18,7 +18,7 @@ module mpd_channel_rn #(
 );
 
     localparam real PI = 3.14159265358979;
-    localparam integer NAMES = 30;
+    localparam integer NAMES = 31;
     localparam integer FLICKER_SECTIONS = 8;   // one a decade from 10 Hz
     localparam real COARSE_STEP = 20e-9;        // s, above it the loop steps by backward Euler
 
@@ -52,6 +52,7 @@ module mpd_channel_rn #(
     real cf_high;         // high range: feedback capacitance, F
     real cin_high;        // high range: the same, F
     real out_max_high;    // high range: highest output, in overload, V
+    real release_us;      // enable rise to the release of the summing node, us
     real step;            // fixed time step, s
 
     // PARAMETER FILE
@@ -87,7 +88,8 @@ module mpd_channel_rn #(
             26: index_name = "cf_high";
             27: index_name = "cin_high";
             28: index_name = "out_max_high";
-            29: index_name = "step";
+            29: index_name = "release_us";
+            30: index_name = "step";
             default: index_name = "";
         endcase
     endfunction
@@ -130,7 +132,8 @@ module mpd_channel_rn #(
             26: cf_high = value;
             27: cin_high = value;
             28: out_max_high = value;
-            29: step = value;
+            29: release_us = value;
+            30: step = value;
         endcase
     endtask
 
@@ -176,6 +179,8 @@ module mpd_channel_rn #(
             $fatal(1, "mpd_channel_rn: %s holds a trim level, swing or clamp level out of range", PARAMS);
         if (noise_white < 0 || noise_flicker < 0 || noise_voltage < 0 || latch_noise < 0)
             $fatal(1, "mpd_channel_rn: %s holds a negative noise", PARAMS);
+        if (release_us <= 0 || release_us > 100)
+            $fatal(1, "mpd_channel_rn: %s holds a release delay out of range", PARAMS);
     endtask
 
     // GAUSSIAN SEQUENCE
@@ -227,6 +232,12 @@ module mpd_channel_rn #(
     // and the trapezoidal rule gives its bilinear transform. A state held at
     // a limit has a zero derivative until its free derivative points back
     // into range.
+    //
+    // After enable rises the channel's hold switch keeps the summing node at
+    // vss, and S2 and the second slice off, until its release delay has run:
+    //   vs = 0, vs' = 0 and the low range, for t - t_enable < release_us
+    // The op-amp then sees d = m + vref - g u, so p and u run to the low
+    // range's top swing and stay there until the release.
     real p_state, u_state, sum_state;
     real current_now, drive_now, vref_now;
     real current_last, drive_last, vref_last;
@@ -244,6 +255,8 @@ module mpd_channel_rn #(
     real loop_a0, loop_wp1, loop_wp2, loop_wz, loop_rf, loop_cf, loop_ct, loop_top;
     real shift_gain, offset_scale;           // g, and the offset's scale in m
     logic sensing, range_taken;
+    logic waiting;                           // summing node held at vss after a wake-up
+    real release_time;                       // ns
     integer mode_taken;
 
     task take_range(input logic high);
@@ -296,10 +309,10 @@ module mpd_channel_rn #(
             rate_input[3 + k] = held[1] ? 0.0 : loop_wp2 / loop_wz * rate_input[k];
         end
         for (k = 0; k < 3; k++) begin
-            rate_state[6 + k] = held[2] ? 0.0
+            rate_state[6 + k] = held[2] || waiting ? 0.0
                 : ((k == 1 ? 1.0 : 0.0) - (k == 2 ? 1.0 : 0.0) + loop_rf * loop_cf * rate_state[3 + k])
                   / (loop_rf * loop_ct);
-            rate_input[6 + k] = held[2] ? 0.0
+            rate_input[6 + k] = held[2] || waiting ? 0.0
                 : ((k == 0 ? -loop_rf : 0.0) + (k == 2 ? 1.0 : 0.0) + loop_rf * loop_cf * rate_input[3 + k])
                   / (loop_rf * loop_ct);
         end
@@ -365,7 +378,7 @@ module mpd_channel_rn #(
     endtask
 
     function integer mode_key;
-        mode_key = {sensing, range_taken, held[0], held[1], held[2]};
+        mode_key = {sensing, range_taken, waiting, held[0], held[1], held[2]};
     endfunction
 
     task take_mode;
@@ -417,7 +430,7 @@ module mpd_channel_rn #(
                    + next_input[6] * current_sum + next_input[7] * drive_sum + next_input[8] * vref_sum;
         p_state = limited(0, p_next);
         u_state = limited(1, u_next);
-        sum_state = limited(2, sum_next);
+        sum_state = waiting ? 0.0 : limited(2, sum_next);
         current_last = current_now;
         drive_last = drive_now;
         vref_last = vref_now;
@@ -520,6 +533,8 @@ module mpd_channel_rn #(
         vref_last = vref;
         mode_taken = -1;
         running = 1;
+        waiting = 0;
+        release_time = 0;
         stale = 0;
 
         forever begin
@@ -528,7 +543,11 @@ module mpd_channel_rn #(
                 out = 0;
                 running = 0;
             end else begin
-                high_now = high_range === 1'b1 && trim_en !== 1'b1;
+                // A rise of enable starts the release delay again, also one
+                // that comes before the last delay has run.
+                if (!running) release_time = $realtime + release_us * 1e3;
+                waiting = $realtime < release_time;
+                high_now = high_range === 1'b1 && trim_en !== 1'b1 && !waiting;
                 sensing = trim_en !== 1'b1;
                 if (stale || high_now != range_taken) begin
                     range_taken = high_now;

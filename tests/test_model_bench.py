@@ -399,3 +399,104 @@ def test_parameter_file_lists_every_name():
     del values["lsb"]
     with pytest.raises(KeyError):
         model.params_text(values, "x")
+
+
+# RELEASE DELAY AND WAKE-UPS
+def wake_record(release=2.5e-6, sum_held=0.0, sum_dip=None, dips=((2.52e-6, 0.1),), spacing=2e-9, stop=4e-6):
+    """Enable rises at 1 us, out climbs to 1.18 V by 1.2 us and sum is released at release."""
+    times = np.arange(0, stop + spacing / 2, spacing)
+    out = np.interp(times, [0, 1e-6, 1.2e-6, release, stop], [0, 0, 1.18, 1.18, 0.2])
+    for time, level in dips:
+        out = np.where(np.abs(times - time) < 5e-9, level, out)
+    rising = np.interp(times, [release, release + 20e-9, stop], [sum_held, 0.3, 0.2])
+    summing = np.where(times < release, sum_held, rising)
+    if sum_dip is not None:
+        summing = np.where((times >= release) & (times < release + 10e-9), sum_dip, summing)
+        summing = np.where(times >= release + 10e-9,
+                           np.interp(times, [release + 10e-9, release + 30e-9, stop], [sum_dip, 0.3, 0.2]), summing)
+    return times, out, summing
+
+
+@pytest.mark.parametrize("release", [2.5e-6, 1.75e-6])
+def test_release_wait_known_answer(release):
+    times, out, summing = wake_record(release, dips=((release + 20e-9, 0.1),))
+    figures = model.release_wait(times, out, summing, 1e-6, 4e-6)
+    # sum crosses 20 mV a fifteenth of the way up its 20 ns ramp to 0.3 V
+    assert figures["wait_us"] == pytest.approx((release - 1e-6 + 20e-9 * 0.02 / 0.3) * 1e6, abs=1e-3)
+    assert figures["held_v"] == pytest.approx(1.18)
+    assert figures["rail_ns"] == pytest.approx(200 * 1.17 / 1.18, abs=2)
+    assert figures["after_low_v"] == pytest.approx(0.1)
+
+
+def test_release_wait_after_a_dip_of_sum():
+    """With 1 mA sum falls further as the hold switch opens; the release is read on its way up."""
+    times, out, summing = wake_record(sum_held=-0.09, sum_dip=-0.18)
+    figures = model.release_wait(times, out, summing, 1e-6, 4e-6)
+    assert figures["wait_us"] == pytest.approx(1.5 + 0.01 + 0.02 * 0.02 / 0.48, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.15), (0.15, 0.1)])
+def test_release_wait_takes_the_lowest_out_in_either_order(first, second):
+    times, out, summing = wake_record(dips=((2.6e-6, first), (3.2e-6, second)))
+    assert model.release_wait(times, out, summing, 1e-6, 4e-6)["after_low_v"] == pytest.approx(0.1)
+
+
+def test_release_wait_rejects_bad_records():
+    times, out, summing = wake_record()
+    with pytest.raises(ValueError):
+        model.release_wait(times, out, np.where(times < 2.5e-6, 0.0, -0.3), 1e-6, 4e-6)   # sum falls
+    with pytest.raises(ValueError):
+        model.release_wait(times, out, np.zeros(len(times)), 1e-6, 4e-6)
+    garbled = out.copy()
+    garbled[1000] = np.nan
+    with pytest.raises(ValueError):
+        model.release_wait(times, garbled, summing, 1e-6, 4e-6)
+    with pytest.raises(ValueError):
+        model.release_wait(times, out, summing, 1e-6, 5e-6)
+    with pytest.raises(ValueError):
+        model.release_wait(times[::-1], out, summing, 1e-6, 4e-6)
+
+
+def write_wake_file(path, times, out, summing):
+    path.write_text("".join(f" {t:.10e}  {a:.10e}  {t:.10e}  {b:.10e}\n" for t, a, b in zip(times, out, summing)))
+
+
+def wake_ups():
+    """The three wake-ups of benches/wake_light.sp, released 1.5 us after each rise."""
+    times = np.arange(0, 18e-6 + 1e-9, 2e-9)
+    out = np.zeros(len(times))
+    summing = np.zeros(len(times))
+    piece_times, piece_out, piece_sum = wake_record(stop=4.9e-6)
+    for rise in (1e-6, 7e-6, 13e-6):
+        inside = (times >= rise - 1e-6) & (times <= rise + 3.9e-6)
+        local = times[inside] - rise + 1e-6
+        out[inside] = np.interp(local, piece_times, piece_out)
+        summing[inside] = np.interp(local, piece_times, piece_sum)
+    return times, out, summing
+
+
+def test_wake_option_prints_each_wake_up(tmp_path, capsys):
+    path = tmp_path / "wake_wave.txt"
+    write_wake_file(path, *wake_ups())
+    model.main(["model.py", "--wake", str(path)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("dark", "full", "overload"):
+        assert float(printed[f"wait_{name}_us"]) == pytest.approx(1.5 + 20e-9 * 0.02 / 0.3 * 1e6, abs=1e-3)
+        assert float(printed[f"held_{name}_v"]) == pytest.approx(1.18)
+    assert "wake_sum_low_v" in printed and "wake_out_low_overload_v" in printed
+
+
+def test_wake_option_fails_on_a_bad_file(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        model.main(["model.py", "--wake", str(tmp_path / "absent.txt")])
+    assert stop.value.code not in (0, None)
+    path = tmp_path / "wake_wave.txt"
+    times, out, summing = wake_ups()
+    write_wake_file(path, times[:-100], out[:-100], summing[:-100])
+    with pytest.raises(SystemExit) as stop:
+        model.main(["model.py", "--wake", str(path)])
+    assert stop.value.code not in (0, None)
+    path.write_text(path.read_text().replace("e-06", "x-06", 1))
+    with pytest.raises(SystemExit) as stop:
+        model.main(["model.py", "--wake", str(path)])
+    assert stop.value.code not in (0, None)

@@ -9,6 +9,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "rtl" / "mpd_channel_rn.sv"
 BENCH = ROOT / "tests" / "model_response.sv"
+TRANSIENTS = ROOT / "benches" / "model_overload_wake.sv"
+TT_PARAMS = ROOT / "benches" / "channel_rn_tt.params"
 # The bench changes the input at 2000.5 ns and prints each value half a model
 # step after the model made it. The model takes the step at 2001 ns, where the
 # trapezoidal rule centres it half a step earlier, so the printed response
@@ -18,6 +20,15 @@ HALF_STEP = 0.5e-9
 STEP_CURRENT = 10e-6
 RECOVERY_TOLERANCE = 1e-3
 
+# WAKE-UPS IN benches/model_overload_wake.sv
+# Enable crosses half its 5 ns edge 2.5 ns after each rise, and the model
+# takes it at its next 1 ns step.
+RELEASE_US = 1.5
+ENABLE_DELAY = 2.5e-9
+WAKE_RISES = {"dark": 1e-6, "full": 7e-6, "overload": 13e-6}
+RESTART_RISE, RESTART_FALL, RESTART_AGAIN = 19e-6, 19.6e-6, 19.9e-6
+MILLIAMP_STEP = 9e-6
+
 
 def read_params(path):
     values = {}
@@ -26,6 +37,21 @@ def read_params(path):
         if line:
             values[line[0]] = float(line[1])
     return values
+
+
+def without_release(source, directory):
+    """A copy of a case file with its release_us line taken out."""
+    path = directory / source.name
+    path.write_text("".join(line for line in source.read_text().splitlines(keepends=True)
+                            if not line.startswith("release_us")))
+    return path
+
+
+def with_release(source, directory, release_us):
+    """A copy of a case file with another release delay."""
+    path = directory / source.name
+    path.write_text(without_release(source, directory).read_text() + f"release_us {release_us}\n")
+    return path
 
 
 def run_model(tmp_path, params):
@@ -200,9 +226,141 @@ def test_latch_offset_sign(known):
 
 
 @pytest.mark.parametrize("name", ["channel_rn_missing.params", "channel_rn_garbled.params",
-                                  "channel_rn_unknown.params", "channel_rn_absent.params",
-                                  "channel_rn_swing.params"])
+                                  "channel_rn_unknown.params", "channel_rn_swing.params"])
 def test_bad_parameter_file_stops(tmp_path, name):
     run, _ = run_model(tmp_path, CASES / name)
     assert run.returncode != 0
     assert "FATAL" in run.stdout + run.stderr
+
+
+def test_absent_parameter_file_stops(tmp_path):
+    run, _ = run_model(tmp_path, CASES / "channel_rn_absent.params")
+    assert run.returncode != 0
+    assert "cannot open" in run.stdout + run.stderr
+
+
+def test_missing_release_delay_stops(tmp_path):
+    run, _ = run_model(tmp_path, without_release(CASES / "channel_rn_known.params", tmp_path))
+    assert run.returncode != 0
+    assert "lacks release_us" in run.stdout + run.stderr
+
+
+@pytest.mark.parametrize("release_us", [0, -1.5, 150])
+def test_release_delay_out_of_range_stops(tmp_path, release_us):
+    run, _ = run_model(tmp_path, with_release(CASES / "channel_rn_known.params", tmp_path, release_us))
+    assert run.returncode != 0
+    assert "release delay out of range" in run.stdout + run.stderr
+
+
+# OVERLOAD ENTRY AND WAKE-UPS
+def run_transients(tmp_path, params, high):
+    build = tmp_path / "model_overload_wake.vvp"
+    step_file = tmp_path / "step.txt"
+    wake_file = tmp_path / "wake.txt"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_overload_wake", "-o", str(build),
+                    f"-Pmodel_overload_wake.HIGH_RANGE={high}", f'-DPARAM_FILE="{params}"',
+                    f'-DSTEP_FILE="{step_file}"', f'-DWAKE_FILE="{wake_file}"', str(MODEL), str(TRANSIENTS)],
+                   check=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0 and "FATAL" not in run.stdout + run.stderr, run.stdout + run.stderr
+    step, wake = (np.loadtxt(path)[:, [0, 1, 3]] for path in (step_file, wake_file))
+    return step, wake
+
+
+@pytest.fixture(scope="module", params=[0, 1], ids=["low", "high"])
+def transients(request, tmp_path_factory):
+    tmp_path = tmp_path_factory.mktemp("model_transients")
+    params = CASES / "channel_rn_known.params"
+    return request.param, read_params(params), *run_transients(tmp_path, params, request.param)
+
+
+def release_time(wake, rise, end):
+    """First sample after rise with the summing node off vss."""
+    times, summing = wake[:, 0], wake[:, 2]
+    free = np.nonzero((times > rise) & (times < end) & (summing != 0))[0]
+    assert len(free), f"summing node held at vss from {rise} to {end} s"
+    return times[free[0]]
+
+
+def test_wait_follows_release_us(transients):
+    """At each wake-up the summing node stays at vss for release_us after enable rises, and no longer."""
+    _, values, _, wake = transients
+    assert values["release_us"] == RELEASE_US
+    times, summing = wake[:, 0], wake[:, 2]
+    for name, rise in WAKE_RISES.items():
+        release = release_time(wake, rise, rise + 5e-6)
+        assert release - rise == pytest.approx(RELEASE_US * 1e-6 + ENABLE_DELAY, abs=1.5e-9), name
+        assert np.all(summing[(times > rise) & (times < release)] == 0.0), name
+
+
+def test_out_at_the_low_range_rail_during_wait(transients):
+    """The op-amp senses vss with S2 and the second slice off, so out sits at out_max in either range."""
+    _, values, _, wake = transients
+    times, out = wake[:, 0], wake[:, 1]
+    assert values["out_max"] != values["out_max_high"]
+    for name, rise in WAKE_RISES.items():
+        release = release_time(wake, rise, rise + 5e-6)
+        assert out[np.argmin(np.abs(times - rise - 1e-9))] < 0.1, name
+        held = (times > rise + 0.3e-6) & (times < release)
+        assert np.all(np.abs(out[held] - values["out_max"]) < 1e-9), name
+
+
+def test_settles_after_release(transients):
+    """Dark and full scale settle at their levels within a microsecond; 1 mA keeps out at the range's rail."""
+    high, values, _, wake = transients
+    suffix = "_high" if high else ""
+    full_scale = 28e-6 * (1 + 9 * high)
+    times, out, summing = wake[:, 0], wake[:, 1], wake[:, 2]
+    for name, current in (("dark", 0.0), ("full", full_scale)):
+        rise = WAKE_RISES[name]
+        release = release_time(wake, rise, rise + 5e-6)
+        final = rest_level(values, 32, current, suffix)
+        window = (times >= release) & (times <= rise + 5e-6)
+        assert settling(times[window], out[window], release, final) < 1e-6, name
+        assert out[window][-1] == pytest.approx(final, abs=1e-6), name
+    rise = WAKE_RISES["overload"]
+    release = release_time(wake, rise, rise + 5e-6)
+    after = (times > release + 10e-9) & (times < rise + 5e-6)
+    assert np.all(np.abs(out[after] - values["out_max" + suffix]) < 1e-9)
+    assert np.all(np.abs(summing[after] - values["sum_min"]) < 1e-9)
+
+
+def test_enable_low_during_wait_restarts_it(transients):
+    """Enable low 0.6 us into the wait and high again 0.3 us later: the wait runs again from the second rise."""
+    _, values, _, wake = transients
+    times, out, summing = wake[:, 0], wake[:, 1], wake[:, 2]
+    down = (times > RESTART_FALL + 10e-9) & (times < RESTART_AGAIN)
+    assert np.all(out[down] == 0.0) and np.all(summing[down] == 0.0)
+    release = release_time(wake, RESTART_RISE, RESTART_RISE + 4e-6)
+    assert release - RESTART_AGAIN == pytest.approx(RELEASE_US * 1e-6 + ENABLE_DELAY, abs=1.5e-9)
+    held = (times > RESTART_AGAIN + 0.3e-6) & (times < release)
+    assert np.all(np.abs(out[held] - values["out_max"]) < 1e-9)
+
+
+def milliamp_entry(step):
+    """Output before the 1 mA step, and the lowest output over the 3 us after it."""
+    times, out = step[:, 0], step[:, 1]
+    before = out[(times > MILLIAMP_STEP - 100e-9) & (times < MILLIAMP_STEP)]
+    after = out[(times > MILLIAMP_STEP) & (times < MILLIAMP_STEP + 3e-6)]
+    return before, after
+
+
+def test_no_fold_back_after_milliamp_step(transients):
+    """From full scale to 1 mA in 5 ns out never falls below its full-scale level, and it reaches the rail."""
+    high, values, step, _ = transients
+    suffix = "_high" if high else ""
+    before, after = milliamp_entry(step)
+    full_scale = rest_level(values, 32, 28e-6 * (1 + 9 * high), suffix)
+    assert np.all(np.abs(before - full_scale) < 1e-6)
+    assert after.min() >= full_scale - 1e-9
+    assert after[-1] == pytest.approx(values["out_max" + suffix], abs=1e-9)
+
+
+@pytest.mark.parametrize("high", [0, 1], ids=["low", "high"])
+def test_no_fold_back_with_the_tt_file(tmp_path, high):
+    """The tt file's op-amp has a right-half-plane zero, which may dip out, but by less than 0.5 mV."""
+    step, _ = run_transients(tmp_path, TT_PARAMS, high)
+    before, after = milliamp_entry(step)
+    assert np.ptp(before) < 1e-6
+    assert after.min() > before.mean() - 0.5e-3
+    assert after[-1] == pytest.approx(read_params(TT_PARAMS)["out_max" + ("_high" if high else "")], abs=1e-9)
