@@ -14,6 +14,7 @@ include mk/crossings.mk
 include mk/flow.mk
 include mk/datasheet.mk
 include mk/model.mk
+include mk/channel_robustness.mk
 
 test: test-rtl test-python rule-checks
 

@@ -10,7 +10,10 @@ whole channel: supply ramp, trim search by the logic, then a 0 to 28 uA step
 .include circuits/mpd_feedback.sp
 .include circuits/mpd_clamp.sp
 .include circuits/mpd_modes.sp
+.include circuits/mpd_delay.sp
 .include circuits/mpd_channel.sp
+
+.param tstart=220u                 $ start pulse, taken at the next rising edge of ck
 
 * SUPPLY AND BIAS
 vsup vdd 0 pwl(0 0 20u {vdd})
@@ -33,7 +36,11 @@ cadc out 0 2p
 * CLOCK
 * The logic samples cmp on the rising edge of ck; the latch evaluates while ck is low,
 * so each decision has settled half a period before it is used.
-vck ck_src 0 pulse(0 {vdd} 0 5n 5n 50u 100u)
+* The source has 100 ps edges so that both kit inverters, and with them the latch and the
+* bridge, switch within a few ps of the source's own breakpoints, where the solver's steps
+* are short. Over a 5 ns edge the steps grew past 1 ns before the switching, and such a step
+* could stop the run (doc/failures/channel_timestep_at_clock_edge.rst).
+vck ck_src 0 pulse(0 {vdd} 0 100p 100p 50u 100u)
 xck ck ck_src vdd 0 sg13g2_inv_1
 xckl ckl ck vdd 0 sg13g2_inv_1
 
@@ -42,7 +49,10 @@ xckl ckl ck vdd 0 sg13g2_inv_1
 * falling edge for an input that is low from time 0, so the reset would never fire.
 vrst rst_src 0 pwl(0 0 104u 0 104.005u {vdd} 110u {vdd} 110.005u 0 120u 0 120.005u {vdd})
 rrst rst_src rst_n 1k
-vstart start_src 0 pwl(0 0 220u 0 220.005u {vdd} 300u {vdd} 300.005u 0)
+* start stays high for 150 us, one and a half clock periods, so that a rising edge of ck
+* takes it wherever tstart falls; an 80 us pulse that began just after an edge ended
+* before the next one, and no search ran (start at 250u).
+vstart start_src 0 pwl(0 0 {tstart} 0 {tstart+5n} {vdd} {tstart+150u} {vdd} {tstart+150.005u} 0)
 rstart start_src start 1k
 vfuse fuse 0 0
 
@@ -55,7 +65,9 @@ xbn enable vdd vdd 0 sg13g2_buf_1
 
 * LOGIC
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model to_analog dac_bridge(out_low=0 out_high={vdd})
+* The output bridges get 100 ps edges for the same reason, so the kit buffers switch
+* between the bridge's breakpoints.
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model trim_sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mpd_trim_sar.vvp"]
 ain [ck rst_n start cmp fuse fuse fuse fuse fuse fuse fuse enable]
 + [ck_d rst_d start_d cmp_d load_d f5_d f4_d f3_d f2_d f1_d f0_d enable_d] to_digital
@@ -81,9 +93,7 @@ xchan vdd 0 pd vref ibias out ckl trim_en code5 code4 code3 code2 code1 code0 cm
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-* Steps of 50 ns at most, because with 100 ns one mismatch sample stopped at a
-* clock edge with a step too small (doc/failures/channel_timestep_at_clock_edge.rst).
-tran 50n 3m 0 50n
+tran 100n 3m 0 100n
 
 * CODE
 let half = v(vdd)[length(time) - 1] / 2

@@ -42,7 +42,7 @@ rut ut 0 1meg
 
 * CHANNEL WITH THE SCHEMATIC CORE
 * Connected as in mpd_channel.sp, which tests/test_loop_netlist.py checks.
-xmodes vdd 0 high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off mpd_modes
+xmodes vdd 0 high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off clk latch_clk mpd_modes
 xbias vdd 0 ibias vbp enable_int powerdown mpd_bias
 xdelay vdd 0 enable_int vbp release hold mpd_delay
 xsum pd sg sum_on sum_onb vdd 0 mpd_tgate
@@ -53,7 +53,7 @@ xdac vdd 0 ld_a ld_b vbp code5 code4 code3 code2 code1 code0 trim_en mpd_trim_da
 xfb out pd y 0 high mpd_feedback
 xclamp vdd 0 pd out vref vbp clamp_off level_off powerdown hold release mpd_clamp
 xmid vdd 0 trim_en mid mpd_midrail
-xlatch vdd 0 clk out mid cmp mpd_latch
+xlatch vdd 0 latch_clk out mid cmp mpd_latch
 xwp pd 0 cparasitic c=30f
 xwg sg 0 cparasitic c=15f
 xwr vref 0 cparasitic c=20f

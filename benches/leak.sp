@@ -16,7 +16,7 @@ vrange range_src 0 0
 xbr high_range range_src vdd 0 sg13g2_buf_1
 xbn enable vdd vdd 0 sg13g2_buf_1
 xbe trim_en 0 vdd 0 sg13g2_buf_1
-xmodes vdd 0 high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off mpd_modes
+xmodes vdd 0 high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off 0 latch_clk mpd_modes
 xbias vdd 0 ibias vbp enable_int powerdown mpd_bias
 xdelay vdd 0 enable_int vbp release hold mpd_delay
 

@@ -51,7 +51,7 @@ xbn enable vdd_logic vdd_logic 0 sg13g2_buf_1
 * cells, connected exactly as mpd_channel.sp connects them. The only change is the
 * probe, which splits the sensing gate into sg_tg (the side of the summing-node and
 * Kelvin gates) and sg (op-amp inn side, with the reference gate and the wire load).
-xmodes vdd 0 high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off mpd_modes
+xmodes vdd 0 high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off clk latch_clk mpd_modes
 xbias vdd 0 ibias vbp enable_int powerdown mpd_bias
 xdelay vdd 0 enable_int vbp release hold mpd_delay
 xsum pd sg_tg sum_on sum_onb vdd 0 mpd_tgate
@@ -61,7 +61,7 @@ xcore vdd 0 vref_in sg out vbp code5 code4 code3 code2 code1 code0 trim_en high 
 xfb out pd y 0 high mpd_feedback
 xclamp vdd 0 pd out vref_in vbp clamp_off level_off powerdown hold release mpd_clamp
 xmid vdd 0 trim_en mid mpd_midrail
-xlatch vdd 0 clk out mid cmp mpd_latch
+xlatch vdd 0 latch_clk out mid cmp mpd_latch
 xwp pd 0 cparasitic c=30f
 xwg sg 0 cparasitic c=15f
 xwr vref_in 0 cparasitic c=20f

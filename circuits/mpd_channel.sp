@@ -1,7 +1,7 @@
 .subckt mpd_channel vdd vss pd vref ibias out clk trim_en code5 code4 code3 code2 code1 code0 cmp high_range enable
 
 * MODES
-xmodes vdd vss high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off mpd_modes
+xmodes vdd vss high_range enable trim_en hold high highb sum_on sum_onb trim_enb enable_int powerdown clamp_off level_off clk latch_clk mpd_modes
 
 * BIAS
 xbias vdd vss ibias vbp enable_int powerdown mpd_bias
@@ -30,7 +30,7 @@ xclamp vdd vss pd out vref vbp clamp_off level_off powerdown hold release mpd_cl
 
 * TRIM READOUT
 xmid vdd vss trim_en mid mpd_midrail
-xlatch vdd vss clk out mid cmp mpd_latch
+xlatch vdd vss latch_clk out mid cmp mpd_latch
 
 * WIRE LOADS
 xwp pd vss cparasitic c=30f

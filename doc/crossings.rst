@@ -285,12 +285,16 @@ lies from 94.4 to 114.5 nA.
 Second range, power-down and overload
 -------------------------------------
 
-``make crossings-modes`` runs the short benches of the modes at the four
-crossings, with the extracted core and every other block schematic, in one
-call (the run of 2026-12-25 with the trim reference at vdd/4 and the second
-output slice drawn):
+``make crossings-modes`` runs the short benches of the modes and of the mode
+transients at the four crossings, with the extracted core and every other
+block schematic, in one call (the run of 2026-12-25 with the clamp's slew
+boost and the release delay in):
 
-    signoff sim crossings/mpd_tia_crossings.toml dc range wake powerdown overload leak --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs -j 2 --out build/crossings/modes
+    signoff sim crossings/mpd_tia_crossings.toml dc range wake powerdown overload leak step wake_light blk_delay --corner ff_hot_low,ss_hot_low,ss_bcs,ff_wcs -j 2 --out build/crossings/modes
+
+It took 10.6 min of wall time and 20.7 min of CPU. A row over several
+points gives its worst: the step bench has both ranges at 1.5 and 3 pF, the
+wake bench both ranges at 1.5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -315,10 +319,10 @@ output slice drawn):
      - -0.25
    * - high_nonlinearity (% FS)
      - at most 0.2
-     - 0.059
-     - 0.022
+     - 0.0585
+     - 0.0220
      - 0.0016
-     - 0.046
+     - 0.0464
    * - high_output_swing (V)
      - at least 0.9
      - 0.919
@@ -345,13 +349,13 @@ output slice drawn):
      - 0.34
    * - wake_time (us)
      - at most 20
-     - 0.49
-     - 0.67
-     - 0.49
-     - 0.49
+     - 1.59
+     - 1.97
+     - 1.74
+     - 2.14
    * - powerdown_clamp (mV)
      - at most 50
-     - 35.3
+     - 35.2
      - 38.0
      - 31.5
      - 29.1
@@ -363,21 +367,81 @@ output slice drawn):
      - 5.51
    * - overload_recovery (us)
      - at most 20
-     - 0.44
-     - 0.49
-     - 0.24
      - 0.60
+     - 0.64
+     - 0.40
+     - 0.77
    * - sum_leakage (nA)
      - at most 5
-     - 1.02
-     - 0.03
-     - 0.002
-     - 1.43
+     - 1.64
+     - 0.0305
+     - 0.00218
+     - 2.26
+   * - overload_entry (ns), worst of 4
+     - at most 20
+     - 9.52
+     - 11.97
+     - 9.14
+     - 8.95
+   * - overload_entry_sum (V), worst of 4
+     - at least -0.3
+     - -0.175
+     - -0.201
+     - -0.139
+     - -0.162
+   * - clamp_overshoot (%), worst of 4
+     - at most 20
+     - 10.1
+     - 11.1
+     - 5.1
+     - 7.4
+   * - overload_margin (mV)
+     - at least 50
+     - 62.8
+     - 42.3
+     - 62.1
+     - 77.1
+   * - wake_output (V), worst of 2
+     - at least -0.1
+     - -0.028
+     - -0.036
+     - -0.048
+     - -0.018
+   * - wake_sum (V), worst of 2
+     - at least -0.3
+     - -0.177
+     - -0.205
+     - -0.207
+     - -0.167
+   * - release_delay (us)
+     - 1 to 2
+     - 1.21
+     - 1.51
+     - 1.36
+     - 1.72
 
-Every row of the modes holds at the four crossings. The target still exits
-with an error, because high_gain_typical, a row of the typical corner whose
-window is the rppd at tt, reads each crossing's rppd spread in the same dc
-bench (2.22 to 2.77 kOhm). The high range's swing is closest to its limit at
-ff_hot_low, 0.92 V, where the low supply meets the fast corner's lower Rf.
-On a 5 ns step to 1 mA the summing node dips to between -0.33 and -0.52 V
-(ss_bcs) before the clamp takes over, as at the sign-off corners.
+One row of the mode transients is missed: overload_margin reads 42.3 mV at
+ss_hot_low against 50 mV. It is the high range's: at 1.08 V and 85 C on the
+slow corner with wcs passives the high range's full scale is 0.975 V
+(2.769 kOhm times 280 uA over vref), and the output stage's swing into the clamp ends
+42 mV above it; the low range keeps 69 mV there. The row holds at tt, slow
+and fast (63 to 70 mV), so it stands in signoff/pending as a miss at this
+crossing only. The output stays above full scale through every step into
+overload at this crossing (overload_output 5.50 mV), so the power loop does
+not read too little light; the margin is what is left for the ADC's gain
+error. Every other row holds at the four crossings.
+
+The target still exits with an error, because high_gain_typical, a row of the
+typical corner whose window is the rppd at tt, reads each crossing's rppd
+spread in the same dc bench (2.22 to 2.77 kOhm). The high range's swing is
+closest to its limit at ff_hot_low, 0.92 V, where the low supply meets the
+fast corner's lower Rf.
+
+The release delay spans 1.21 us (ff_hot_low) to 1.72 us (ff_wcs) at the
+crossings, and 1.40 to 1.63 us at the sign-off corners, inside its 1 to 2 us
+window. With it the wake-up takes 1.59 to
+2.14 us to settle (wake_time), against 0.49 to 0.67 us before the delay.
+The slew boost brings the lowest sum on a 5 ns step to 1 mA up to -0.20 V at
+worst (ss_hot_low, low range, 1.5 pF), from -0.33 to -0.52 V before it.
+sum_leakage rises to 2.26 nA at ff_wcs (1.43 nA before the new clamp); the
+share of each device in it was not taken.

@@ -128,10 +128,12 @@ The modes act as in the channel:
 - The bias start-up is not modelled, so out reaches its rail sooner than in
   the channel (below).
 
-The latch evaluates while its clock pin is high and holds its decision
-through reset, so the model sets
-cmp = (out > trim_level + latch_offset + latch_noise x N(0,1)) on the rising
-edge of clk.
+The latch evaluates while its clock pin and trim_en are both high (the
+channel gates its clock with trim_en) and holds its decision through reset,
+so the model sets
+cmp = (out > trim_level + latch_offset + latch_noise x N(0,1)) on each rising
+edge of clk with trim_en high, and cmp keeps its last decision outside a
+search.
 
 The input current noise is white plus 1/f, density^2 = noise_white^2 +
 noise_flicker / f. The white part is a seeded Gaussian sequence of

@@ -576,11 +576,13 @@ module mpd_channel_rn #(
     end
 
     // LATCH
-    // The transistor latch evaluates while its clock pin is high and holds
-    // its decision through reset, so it decides on the rising edge. It is
+    // The transistor latch evaluates while its clock pin and trim_en are both
+    // high and holds its decision through reset, so it decides on the rising
+    // edge of the clock; outside a search cmp keeps its last decision. It is
     // unpowered while enable is low.
     always @(posedge clk)
-        cmp <= enable !== 1'b0 && out > trim_level + latch_offset + latch_noise * gaussian();
+        if (trim_en === 1'b1)
+            cmp <= enable !== 1'b0 && out > trim_level + latch_offset + latch_noise * gaussian();
 
     always @(negedge enable)
         cmp <= 0;

@@ -127,7 +127,8 @@ module model_response;
         high_range = 0;
 
         // LATCH AT ITS OFFSET, ABOUT THE KNOWN SET'S TRIM REFERENCE OF 0.3 V
-        trim_en = 0;
+        // The latch decides only in a search, so trim_en stays high here.
+        trim_en = 1;
         #1000;
         force dut.out = 0.3 + 2e-3 + 0.2e-3;
         #100;
@@ -135,6 +136,19 @@ module model_response;
         force dut.out = 0.3 + 2e-3 - 0.2e-3;
         #100;
         vote("latch_below");
+
+        // OUTSIDE A SEARCH CMP HOLDS ITS LAST DECISION, LOW AND THEN HIGH
+        trim_en = 0;
+        force dut.out = 0.3 + 2e-3 + 0.2e-3;
+        #100;
+        vote("held_low");
+        trim_en = 1;
+        #100;
+        vote("latch_again");
+        trim_en = 0;
+        force dut.out = 0.3 + 2e-3 - 0.2e-3;
+        #100;
+        vote("held_high");
         release dut.out;
         $fclose(fd);
         $finish;

@@ -222,7 +222,14 @@ def test_latch_offset_sign(known):
     values, lines = known
     assert (values["trim_level"], values["latch_offset"]) == (0.3, 2e-3)
     votes = {line[0]: int(line[2]) for line in lines if line[0].startswith("latch")}
-    assert votes == {"latch_above": 1, "latch_below": 0}
+    assert votes == {"latch_above": 1, "latch_below": 0, "latch_again": 1}
+
+
+def test_latch_holds_outside_a_search(known):
+    """With trim_en low a clock edge leaves cmp as it was, low with out above the trip and high with out below."""
+    _, lines = known
+    votes = {line[0]: int(line[2]) for line in lines if line[0].startswith("held")}
+    assert votes == {"held_low": 0, "held_high": 1}
 
 
 @pytest.mark.parametrize("name", ["channel_rn_missing.params", "channel_rn_garbled.params",
