@@ -153,46 +153,8 @@ window lies outside the waveform (tests/test_settle_post.py).
   (overload_recovery). ``sum_low_v`` is the lowest v(pd) of the run, which is reached in the
   first nanoseconds of a 1 mA step, before the clamp takes over.
 
-Leakage (benches/leak.sp)
--------------------------
-
-The blocks that touch the summing node (mpd_clamp, mpd_feedback with S2, and the summing-node
-gate) each get their own source on their sum pin at vref, with out, y and sg at vref as well,
-at zero light. ``leak_na`` adds the magnitudes of the three currents, so a clamp leaking in and
-a switch leaking out do not cancel. The deck runs at the fast corner only (sum_leakage).
-
-Trim (benches/trim.py)
-----------------------
-
-One ngspice run a sample. The untrimmed offset and the DAC's reach are read in closed loop at
-codes 32, 0 and 63, then the search runs in the control block: each bit is kept while the
-open-loop output stays below the trim reference (vdd/4) at an operating point. The trimmed offset is read in
-closed loop as V(sum) - V(vref), and once more with high_range raised
-(``offset_trimmed_high_mv``). Note that this search decides each bit by an operating-point
-comparison of out with mid, not by the latch's timed votes. The latch's 0.2 to 1.7 mV of offset over
-an open-loop gain near 2000 moves the trip point by about 1 uV at the input, so the difference
-is far below a step. Only channel_offset and fuse_offset use the latch and the logic.
-
-Headroom (benches/headroom.sp)
-------------------------------
-
-The operating point at rest and with 28 uA of photocurrent. The device probes need the
-schematic's device names, which the extracted core does not keep, so the deck builds the channel
-from its cells with mpd_opamp and mpd_trim_dac in place of mpd_core (held to mpd_channel.sp by
-tests/test_loop_netlist.py). ``sat_margin_mv`` is the least Vds - Vdsat (the model's vdss) over
-M1, M2, M5, M3, M4, Mc3, Mc4, M6 and M7 at both points. tests/test_headroom_margin.py checks the
-deck's own picking of the worst device and point, in both orders, and that a missing margin
-withholds the figure. The deck then raises high_range and prints ``slice_share_pct``, the
-current of M6 and M6b at 280 uA as a share of their current at zero light.
-
-Results
--------
-
-The figures of every row, with the run and the view (schematic or extracted) that made them,
-are in the README's results table.
-
-Mode transients (benches/step.sp, benches/wake_light.sp)
---------------------------------------------------------
+Overload entry and wake-up with light (benches/step.sp, benches/wake_light.sp)
+------------------------------------------------------------------------------
 
 Both decks write ``wrdata`` of v(out) and v(pd), so every line of the file holds time, out,
 time and sum. Their scripts share one reader (benches/waveform.py), which fails on a missing
@@ -242,3 +204,86 @@ wake-up (``--events``), the end of its window (``--ends``) and a name for each (
 For each wake-up NAME it prints ``out_low_NAME_v`` and ``sum_low_NAME_v``, the lowest out and
 sum from the rise of enable to the end of the window, and then ``out_low_v`` and
 ``sum_low_v``, the lowest of each over the wake-ups.
+
+benches/blk_delay.sp runs mpd_bias and mpd_delay alone, with enable through a kit buffer, and
+``delay_us`` is the longer of the delays from enable to release at a first wake-up and after a
+2 us power-down (release_delay).
+
+Leakage (benches/leak.sp)
+-------------------------
+
+The blocks that touch the summing node (mpd_clamp, mpd_feedback with S2, and the summing-node
+gate) each get their own source on their sum pin at vref, with out, y and sg at vref as well,
+at zero light. ``leak_na`` adds the magnitudes of the three currents, so a clamp leaking in and
+a switch leaking out do not cancel. The deck runs at the fast corner only (sum_leakage).
+
+Trim (benches/trim.py)
+----------------------
+
+One ngspice run a sample. The untrimmed offset and the DAC's reach are read in closed loop at
+codes 32, 0 and 63, then the search runs in the control block: each bit is kept while the
+open-loop output stays below the trim reference (vdd/4) at an operating point. The trimmed offset is read in
+closed loop as V(sum) - V(vref), and once more with high_range raised
+(``offset_trimmed_high_mv``). Note that this search decides each bit by an operating-point
+comparison of out with mid, not by the latch's timed votes. The latch's 0.2 to 1.7 mV of offset over
+an open-loop gain near 2000 moves the trip point by about 1 uV at the input, so the difference
+is far below a step. Only channel_offset and fuse_offset use the latch and the logic.
+
+Headroom (benches/headroom.sp)
+------------------------------
+
+The operating point at rest and with 28 uA of photocurrent. The device probes need the
+schematic's device names, which the extracted core does not keep, so the deck builds the channel
+from its cells with mpd_opamp and mpd_trim_dac in place of mpd_core (held to mpd_channel.sp by
+tests/test_loop_netlist.py). ``sat_margin_mv`` is the least Vds - Vdsat (the model's vdss) over
+M1, M2, M5, M3, M4, Mc3, Mc4, M6 and M7 at both points. tests/test_headroom_margin.py checks the
+deck's own picking of the worst device and point, in both orders, and that a missing margin
+withholds the figure. The deck then raises high_range and prints ``slice_share_pct``, the
+current of M6 and M6b at 280 uA as a share of their current at zero light.
+
+Channel over seeds and clock phases (benches/channel.sp)
+--------------------------------------------------------
+
+benches/channel.sp runs the whole channel for 3 ms: the supply ramp, a reset, a start pulse at
+``tstart`` (220 us unless set) that the logic takes on the next rising edge of ck, the search
+through d_cosim, then the trimmed offset, the dark output and the gain from a 28 uA step. Its
+largest step is 100 ns. ``make channel-robustness`` runs it at tt on two mismatch samples (and
+the nominal run) of each of the seeds 7, 11 and 23, and at slow with no samples and tstart at
+210, 230, 250, 270 and 290 us, five places in one 100 us clock period (250 us falls 0.1 ns before
+a rising edge of ck). A run has gone through when signoff printed the bench's figures and no row
+went unmeasured; a row missed at slow (channel_gain_typical, a row of tt) is not counted. The
+target fails if any run did not go through. Three runs of it are recorded, each with every run
+that it made (doc/failures/channel_timestep_at_clock_edge.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tree
+     - tt, seeds 7, 11, 23 (9 runs)
+     - slow, five start times
+   * - 5 ns clock edges before the fix, largest step 50 ns (seed 7 only, the landed tree)
+     - sample 70001 of seed 7 stopped at 1.150 ms
+     - not run
+   * - 100 ps clock and bridge edges, 100 ns step, 80 us start pulse, latch clocked always
+     - 9 of 9 through
+     - 4 of 5 through; at 250 us the start pulse was missed and the run stopped at 0.401 ms
+       with the latch deciding outside a search
+   * - as above with the latch clocked only during a search and a 150 us start pulse
+     - 9 of 9 through
+     - 5 of 5 through
+   * - as above with chgtol 1e-16 (the tree as it stands)
+     - 9 of 9 through
+     - 5 of 5 through
+
+In the last run (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 21 min of wall time and
+98.5 min of CPU for its 14 runs, against 70.1 min before chgtol) the trimmed offsets lie from
+-0.129 mV (the nominal run) to +0.041 mV at tt, with codes 28 to 30, and at -0.111 mV at slow,
+where every start time gives code 28 and the same figures, because the search runs on the same
+clock edges once the start has been taken. The rows that the bench feeds hold on every run;
+channel_gain_typical, a row of tt, reads the slow corner's 27.2 kOhm there and is not counted.
+
+Results
+-------
+
+The figures of every row, with the run and the view (schematic or extracted) that made them,
+are in the README's results table.

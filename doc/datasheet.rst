@@ -85,7 +85,7 @@ those that every channel testbench applies (doc/benches.rst).
      - ADC input, 2 pF
    * - clk
      - input
-     - CMOS, 10 kHz during trim, low otherwise
+     - CMOS, 10 kHz during trim, low otherwise; gated with trim_en inside
      - kit inverter (sg13g2_inv_1)
    * - trim_en
      - input
@@ -781,9 +781,12 @@ trim_en pins.
      - output
      - high once a search has finished, to the tester
 
-The channel's clk pin clocks the latch, which decides while that pin is high.
-It must take the inverse of the logic's clock (one kit inverter), so that each
-decision has settled half a period before the edge that samples it.
+The channel's clk pin clocks the latch, which decides while that pin and
+trim_en are both high; outside a search the latch stays in reset and cmp holds
+its last decision, so the clock may run while the channel is read without
+kicking out. clk must take the inverse of the logic's clock (one kit inverter),
+so that each decision has settled half a period before the edge that samples
+it.
 
 At test:
 
@@ -909,27 +912,60 @@ needed:
    returns to the one held before the search. A fuse load still works while
    enable is low.
 
-To wake up, raise enable. The output is within 1 mV of its final level
-0.63 us later at worst, at 0 and 28 uA (wake_time, slow). Allow 20 us, the
-limit of that row, before reading the ADC.
+To wake up, raise enable. The channel comes up in this order (doc/design.rst,
+Wake-up order):
+
+#. At once: the bias, the output stage and out are released, and the clamp's
+   boost comparator is armed. The summing node stays tied to vss and S2 stays
+   open, so the op-amp, sensing vss, drives out to the low range's top swing
+   within about 0.22 us and holds it there (1.18 V at tt in either range).
+#. After the release delay, 1.43 to 1.63 us at tt, slow and fast and 1.21 to
+   1.72 us at the four crossings (release_delay, mpd_delay's block bench):
+   sum and S2 are released, with the clamp's level amplifier. With light
+   above full scale the boost holds sum from the moment it is let go.
+#. The output settles within 1 mV of its final level 1.89 to 2.03 us after
+   enable rises at 0 and 28 uA (wake_time, tt, slow and fast).
+
+Waking with light on never drives out or sum far below vss: over the wake
+bench with zero light, full scale and 1 mA in each range at 1.5 pF, out stays
+above -0.039 V (wake_output, limit -0.1 V) and sum above -0.205 V (wake_sum,
+limit -0.3 V) at tt, slow and fast, and above -0.048 V and -0.207 V at the
+crossings. Before the release out sits at the rail, so it is not a reading;
+after it the output is not monotonic: in the dark it undershoots to 0.10 V
+(low range) and 0.14 V (high range) for about 0.1 us, and at 1 mA in the high
+range it passes down to 0.59 V for about 70 ns before it rises to its
+overload level (tt, doc/model.rst). Allow 20 us, the limit of wake_time,
+before reading the ADC. enable low during the delay restarts it.
+
+.. image:: datasheet/wake_light.png
 
 Overload
 ~~~~~~~~
 
 Above full scale the output stage cannot source the feedback current, and
-the loop lets go of the summing node. mpd_clamp then holds sum below vref by
-about n Ut ln 4 at the onset (36 to 55 mV over temperature, a hand estimate),
-and no lower than 0.015 V at 1 mA (dc bench, every corner and crossing). The output stays at or above its full-scale level for any
-photocurrent from full scale to 1 mA in both ranges (overload_output), so a
-power loop never reads too little light when there is too much. vref sources
-no current. When the photocurrent returns to full scale, the output is within
-1 mV of its final level 0.46 us later at worst (overload_recovery).
+the loop lets go of the summing node. mpd_clamp then holds sum below vref: a
+small amplifier of 1 uA sets the level through a follower onto sum, 59 to
+75 mV below vref from 3 times full scale to 1 mA at tt, slow and fast (step
+bench, sum over the last 0.5 us of each step), and its loop overshoots by 9.5 % at most on a step (clamp_overshoot, limit 20 %). The
+output stays at or above its full-scale level for any photocurrent from full
+scale to 1 mA in both ranges (overload_output), with 63 to 70 mV to spare
+from 1.1 times full scale to 1 mA at tt, slow and fast (overload_margin,
+limit 50 mV; 42.3 mV at the ss_hot_low crossing, a miss recorded in
+signoff/pending). So a power loop never reads too little light when there is
+too much. vref sources no current. When the photocurrent returns to full
+scale, the output is within 1 mV of its final level 0.61 us later at worst
+(overload_recovery).
 
-A step of 1 mA with 5 ns edges pulls sum down to between -0.34 and -0.52 V
-for a few nanoseconds before the clamp's gate has risen, because 1 mA
-discharges the photodiode's capacitance at 0.3 V/ns. The substrate junctions
-on sum then conduct briefly. A slower rise of the overload current, as a
-laser gives, avoids it.
+A step from full scale into overload with 5 ns edges is caught by the clamp's
+slew boost, a comparator on sum that switches 50 uA onto a second follower's
+gate within a nanosecond when sum falls well below the clamp level. On a
+step to 1 mA the output stays below its full-scale level for 4.6 to 12.1 ns
+(overload_entry, limit 20 ns) and sum stays above -0.163 V (overload_entry_sum,
+limit -0.3 V), in both ranges, at 1.5 and 3 pF, at tt, slow and fast; the
+lowest out is 0.74 V (high range, tt). At the crossings the figures are
+11.9 ns and -0.205 V at worst (doc/crossings.rst).
+
+.. image:: datasheet/overload_entry.png
 
 Leakage into sum
 ~~~~~~~~~~~~~~~~

@@ -8,7 +8,11 @@ is 0.2 V + Rf x Ipd. Cf (2 pF cap_cmim) across Rf sets the bandwidth. The
 op-amp senses the summing node through a transmission gate. For trim a second
 gate moves the sensing gate to vref, the loop opens, a StrongARM latch reads
 the output against a quarter of vdd, and the logic searches the 6-bit code of a
-current DAC that injects into the first-stage loads.
+current DAC that injects into the first-stage loads. The latch's clock is gated
+with trim_en in mpd_modes, so it decides only during a search: outside it the
+trim reference is off, the latch would decide each period with one input
+device off, its outputs crawling through mid-rail, and each decision would kick
+the output that the ADC reads (doc/failures/channel_timestep_at_clock_edge.rst).
 
 Every figure in these notes comes from the schematic. Each names the run that
 made it. ``signoff sim signoff/mpd_tia.toml BENCH`` is written as ``sim BENCH``,
@@ -456,8 +460,9 @@ With the clamp, out stays above its full-scale level from full scale to 1 mA
 in both ranges, and vref sources no current in overload. The dc bench reads
 the clamp's margin as the lowest out from 1.1 times full scale to 1 mA over
 the output at full scale (overload_margin), 63 to 70 mV over tt, slow and
-fast. sum settles 52 to 63 mV below vref at 3 times full scale and 67 to
-75 mV below at 1 mA (scratch copy of the step deck, extracted core).
+fast. sum settles 59 to 72 mV below vref at 3 times full scale and 63 to
+75 mV below at 1 mA, both ranges (``sim step --corner tt,slow,fast``, the mean
+over the last 0.5 us of each step, extracted core).
 
 Level loop
 ~~~~~~~~~~
@@ -556,3 +561,11 @@ within 1 mV 1.90 to 2.02 us after enable (wake_time), against 0.45 to
 0.63 us before the delay was added. With 1 mA the T switch holds sum 92 mV
 below vss during the wait, inside the 0.3 V that keeps the NMOS switches on
 sum off.
+
+At the release the output is not monotonic. In the dark it undershoots to
+0.10 V (low range) and 0.14 V (high range) for about 0.1 us, and at 1 mA in
+the high range it falls from the low range's rail to 0.59 V for about 70 ns
+before it rises to its overload level (tt, 1.5 pF, ``sim wake_light --corner tt``, read with
+``benches/model.py --wake``). This lies inside wake_time, before which the
+ADC is not read, and the rows hold; its cause was not traced and it was not
+designed out.

@@ -340,6 +340,23 @@ Findings
      - The comment gives 39 Ohm at fast to 68 Ohm at slow and at most 19 mV
        of bias shift at 280 uA, as the notes do.
      - circuits/mpd_feedback.sp, doc/design.rst
+   * - H1
+     - The channel bench stopped with "Timestep too small" at a clock edge
+       on the first sample of seed 7 at tt (1.15 ms) and at slow with its
+       search started elsewhere (1.6 ms), so channel_offset and channel_gain
+       got no value; halving the largest step had only moved the stop.
+     - serious
+     - Each stop came where a kit cell began to switch with its input moving
+       slowly against the step, and Newton then failed from that point at
+       every step size; the device inside ngspice was not found. The latch is
+       now clocked only during a search (it decided each period with one
+       input device off, and kicked out), the clock and the logic's bridges
+       have 100 ps edges, the start pulse lasts 150 us with its start as a
+       parameter, the largest step is back at 100 ns, and the configuration
+       sets chgtol to 1e-16 C (doc/failures/channel_timestep_at_clock_edge.rst).
+     - make channel-robustness: tt on two samples of seeds 7, 11 and 23, slow
+       from five start times in one clock period, recorded in doc/benches.rst;
+       the channel rows in CI
    * - H2
      - The high range's supply margin is 3 %: high_supply_current follows
        ibias, so 10 % more bias current would reach about 0.66 mA.
@@ -362,7 +379,7 @@ Findings
        0.55 V at slow to 0.94 V at fast.
      - serious
      - The release is timed by a current from vbp into a capacitor, read at
-       vdd/2, 1.40 to 1.63 us at tt, slow and fast and 1.20 to 1.69 us at
+       vdd/2, 1.40 to 1.63 us at tt, slow and fast and 1.21 to 1.72 us at
        the crossings on the block bench.
      - release_delay; doc/crossings.rst
    * - N3
@@ -379,7 +396,7 @@ Findings
      - serious
      - The level amplifier keeps its 1 uA and 1 pF, now mirrored on both
        sides so the gate reaches 1 mA of drive. The gate rests at 14 mV at
-       tt and 28 mV at ff and 85 C, the level lies 52 to 75 mV below vref
+       tt and 28 mV at ff and 85 C, the level lies 59 to 75 mV below vref (step bench, settled)
        from 3 times full scale to 1 mA, and the overshoot is at most 9.5 %.
        The loop is derived in doc/design.rst (Level loop).
      - clamp_overshoot; sum_leakage (2.26 nA at fast); overload_margin

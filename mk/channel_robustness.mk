@@ -18,7 +18,7 @@ CHANNEL_ROBUSTNESS_PHASED := $(CHANNEL_ROBUSTNESS_STARTS:%=channel-robustness-sl
 # through fails the target.
 channel-robustness: rtl layout
 	mkdir -p $(CHANNEL_ROBUSTNESS_BUILD)
-	$(MAKE) -j $(CHANNEL_ROBUSTNESS_JOBS) -k channel-robustness-runs; \
+	$(MAKE) -j $(CHANNEL_ROBUSTNESS_JOBS) -k channel-robustness-runs
 	status=0; \
 	for log in $(CHANNEL_ROBUSTNESS_BUILD)/*.log; do \
 	  echo "== $$log (signoff sim exit $$(cat $${log%.log}.status))"; cat $$log; \

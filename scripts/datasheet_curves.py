@@ -25,9 +25,20 @@ FULL_SCALE_A = 28e-6
 NOISE_LIMIT_NA = 2.5
 OFFSET_LIMIT_MV = 0.4
 STATISTICS_COLUMNS = ("corner", "offset_untrimmed_mv", "code", "offset_trimmed_mv")
-FIGURES = ("transimpedance", "noise", "dc", "trim", "statistics", "density")
+FIGURES = ("transimpedance", "noise", "dc", "trim", "statistics", "density", "entry", "wake")
 CORNER_COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 EXTRACTED_MARK = "* mpd_core, extracted by Magic"
+
+# The step into 1 mA and the wake-ups with light, as benches/step.sp and wake_light.sp drive
+# them (the windows of their rows in signoff/mpd_tia.toml).
+ENTRY_STEP_S = 9e-6
+ENTRY_WINDOW_S = (-0.05e-6, 0.35e-6)
+WAKE_RISES_S = (("dark", 1e-6), ("full scale", 7e-6), ("1 mA", 13e-6))
+WAKE_WINDOW_S = (-0.2e-6, 3e-6)
+RANGES = (("low", 0), ("high", 1))
+
+sys.path.insert(0, str(ROOT / "benches"))
+import waveform  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("dc_post", ROOT / "benches" / "dc_post.py")
 dc_post = importlib.util.module_from_spec(spec)
@@ -255,6 +266,24 @@ def read_trim_sample(text):
 
 
 # RUNS
+
+def aligned(times, columns, event, window):
+    """The points from event + window[0] to event + window[1], with time from the event in us."""
+    try:
+        indices = waveform.inside(times, event + window[0], event + window[1], minimum=10)
+    except waveform.WaveformError as error:
+        raise CurveError(str(error)) from None
+    return ([(times[k] - event) * 1e6 for k in indices],
+            [[column[k] for k in indices] for column in columns])
+
+
+def read_wave(path):
+    """Time, out and sum of a step or wake record (wrdata of v(out) and v(pd))."""
+    try:
+        return waveform.read_wrdata(path, vectors=2)
+    except (OSError, UnicodeDecodeError, waveform.WaveformError) as error:
+        raise CurveError(f"{path}: {error}") from None
+
 
 def simulate(command, jobs):
     """Run signoff sim; a missed row (exit 1) still leaves its data, anything else stops."""
@@ -492,6 +521,62 @@ def density(out, path):
               ["source", "cpd", "density_at_2p5_na_nv_rthz"], rows)
 
 
+def entry(out, build, jobs):
+    folder = build / "entry"
+    command = simulate(["signoff", "sim", SIGNOFF_CONFIG, "step", "--corner", "tt", "--out", folder], jobs)
+    runs = [(name, high, cpd, folder / "spec" / "step" / f"tt_cpd_{cpd}_high_{high}")
+            for name, high in RANGES for cpd in CPDS]
+    view = common_view([run for _, _, _, run in runs])
+
+    figure, axes = plt.subplots(2, 2, figsize=(7.6, 5.4), sharex=True)
+    for column, (name, high) in enumerate(RANGES):
+        for _, _, cpd, run in [r for r in runs if r[1] == high]:
+            times, columns = read_wave(run / "step_wave.txt")
+            offsets, (outs, sums) = aligned(times, columns, ENTRY_STEP_S, ENTRY_WINDOW_S)
+            style = "-" if cpd == CPDS[0] else "--"
+            axes[0, column].plot(offsets, outs, style, color="tab:blue", label=f"{cpd[:-1]} pF")
+            axes[1, column].plot(offsets, sums, style, color="tab:red", label=f"{cpd[:-1]} pF")
+        axes[0, column].set_title(f"{name} range", fontsize=9)
+        axes[1, column].set_xlabel("Time from the step (us)")
+        axes[1, column].axhline(-0.3, color="black", linestyle=":")
+    axes[0, 0].set_ylabel("out (V)")
+    axes[1, 0].set_ylabel("sum (V)")
+    for axis in axes.flat:
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"Step from full scale to 1 mA in 5 ns, tt, {view}", fontsize=10)
+    save(figure, out / "overload_entry.png")
+    print(f"overload_entry.png from {command} ({view})")
+
+
+def wake(out, build, jobs):
+    folder = build / "wake"
+    command = simulate(["signoff", "sim", SIGNOFF_CONFIG, "wake_light", "--corner", "tt", "--out", folder], jobs)
+    runs = [(name, high, folder / "spec" / "wake_light" / f"tt_cpd_1.5p_high_{high}") for name, high in RANGES]
+    view = common_view([run for _, _, run in runs])
+
+    figure, axes = plt.subplots(2, 2, figsize=(7.6, 5.4), sharex=True)
+    colours = ("tab:gray", "tab:blue", "tab:red")
+    for column, (name, _, run) in enumerate(runs):
+        times, columns = read_wave(run / "wake_wave.txt")
+        for (light, rise), colour in zip(WAKE_RISES_S, colours):
+            offsets, (outs, sums) = aligned(times, columns, rise, WAKE_WINDOW_S)
+            axes[0, column].plot(offsets, outs, color=colour, label=light)
+            axes[1, column].plot(offsets, sums, color=colour, label=light)
+        axes[0, column].set_title(f"{name} range", fontsize=9)
+        axes[1, column].set_xlabel("Time from the rise of enable (us)")
+        axes[1, column].axhline(-0.3, color="black", linestyle=":")
+        axes[0, column].axhline(-0.1, color="black", linestyle=":")
+    axes[0, 0].set_ylabel("out (V)")
+    axes[1, 0].set_ylabel("sum (V)")
+    for axis in axes.flat:
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"Wake-up with light, 1.5 pF, tt, {view}", fontsize=10)
+    save(figure, out / "wake_light.png")
+    print(f"wake_light.png from {command} ({view})")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--figure", action="append", choices=FIGURES,
@@ -521,6 +606,8 @@ def main(argv=None):
         "trim": lambda: trim(args.out, args.build, args.jobs),
         "statistics": lambda: statistics(args.out, args.statistics),
         "density": lambda: density(args.out, args.density),
+        "entry": lambda: entry(args.out, args.build, args.jobs),
+        "wake": lambda: wake(args.out, args.build, args.jobs),
     }
     for name in FIGURES:
         if name not in chosen:

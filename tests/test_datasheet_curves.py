@@ -316,3 +316,42 @@ def test_missing_signoff_fails(tmp_path, monkeypatch):
     assert curves.main(["--figure", "dc", "--out", str(tmp_path / "out"),
                         "--build", str(tmp_path / "build")]) == 1
     assert not (tmp_path / "out" / "dc_transfer.png").exists()
+
+
+# OVERLOAD ENTRY AND WAKE-UP WAVEFORMS
+
+def ramp_record(stop=10e-6, step=0.1e-6):
+    times = [k * step for k in range(round(stop / step) + 1)]
+    return times, [[time * 2 for time in times], [-time for time in times]]
+
+
+def test_aligned_takes_the_window_about_the_event():
+    times, columns = ramp_record()
+    offsets, (doubled, negated) = curves.aligned(times, columns, 5e-6, (-1.05e-6, 2.05e-6))
+    assert offsets[0] == pytest.approx(-1.0) and offsets[-1] == pytest.approx(2.0)
+    assert len(offsets) == 31
+    # the values keep their own column and sign: twice the time and minus the time
+    assert doubled[0] == pytest.approx(8e-6) and negated[-1] == pytest.approx(-7e-6)
+
+
+def test_aligned_fails_outside_the_record():
+    times, columns = ramp_record()
+    with pytest.raises(CurveError):
+        curves.aligned(times, columns, 9.5e-6, (-1e-6, 2e-6))
+    with pytest.raises(CurveError):
+        curves.aligned(times, columns, 0.5e-6, (-1e-6, 2e-6))
+
+
+def test_aligned_fails_on_a_window_that_ends_first():
+    times, columns = ramp_record()
+    with pytest.raises(CurveError):
+        curves.aligned(times, columns, 5e-6, (2e-6, -1e-6))
+
+
+def test_garbled_wave_record_fails(tmp_path):
+    path = tmp_path / "step_wave.txt"
+    path.write_text("".join(f" {k}e-7 0.9 {k}e-7 0.2\n" for k in range(20)).replace("0.9", "x", 1))
+    with pytest.raises(CurveError):
+        curves.read_wave(path)
+    with pytest.raises(CurveError):
+        curves.read_wave(tmp_path / "absent.txt")

@@ -33,6 +33,7 @@ NEEDS = {
     "trim-statistics": (["rtl", "layout"], "benches/model_trim_statistics.py"),
     "model-speed": (["rtl", "layout"], "benches/model_speed.py"),
     "datasheet-curves": (["rtl", "layout"], "scripts/datasheet_curves.py"),
+    "channel-robustness": (["rtl", "layout"], "signoff sim signoff/mpd_tia.toml channel --corner tt --samples 2"),
 }
 
 INDENTED = re.compile(r"^ {4,}make +([\w.-]+)", re.M)
