@@ -4,6 +4,9 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform  # noqa: E402
+
 FULL_SCALE_A = 28e-6
 FULL_SCALE_HIGH_A = 280e-6
 RANGE_RATIO = 0.1
@@ -21,26 +24,10 @@ class TransferError(Exception):
 
 def parse_columns(text, vectors=1):
     """The sweep and each vector of a wrdata file, which repeats the sweep before every vector."""
-    currents = []
-    columns = [[] for _ in range(vectors)]
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2 * vectors:
-            raise TransferError(f"line {number}: expected {2 * vectors} columns, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise TransferError(f"line {number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TransferError(f"line {number}: not finite: {line.strip()!r}")
-        if any(values[2 * k] != values[0] for k in range(vectors)):
-            raise TransferError(f"line {number}: the sweep columns differ")
-        currents.append(values[0])
-        for k in range(vectors):
-            columns[k].append(values[2 * k + 1])
-    return currents, columns
+    try:
+        return waveform.parse_columns(text, vectors)
+    except waveform.WaveformError as error:
+        raise TransferError(str(error)) from None
 
 
 def parse_transfer(text):

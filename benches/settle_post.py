@@ -4,9 +4,11 @@ import math
 import os
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import waveform  # noqa: E402
+
 TOLERANCE_V = 1e-3
 FINAL_WINDOW_S = 1e-6
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 class SettleError(Exception):
@@ -14,16 +16,10 @@ class SettleError(Exception):
 
 
 def seconds(text):
-    text = text.strip()
-    scale = SUFFIX.get(text[-1:], 1.0)
-    number = text[:-1] if text[-1:] in SUFFIX else text
     try:
-        value = float(number) * scale
-    except ValueError:
-        raise SettleError(f"not a time: {text!r}") from None
-    if not math.isfinite(value) or value < 0:
-        raise SettleError(f"not a time: {text!r}")
-    return value
+        return waveform.seconds(text)
+    except waveform.WaveformError as error:
+        raise SettleError(str(error)) from None
 
 
 def parse_waveform(text):

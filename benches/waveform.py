@@ -40,9 +40,11 @@ def windows(starts_text, ends_text, names_text):
     return list(zip(names, starts, ends))
 
 
-def parse_wrdata(text, vectors):
-    """Time and each vector of a wrdata file, which repeats the time before every vector."""
-    times = []
+def parse_columns(text, vectors, increasing=False):
+    """The first column and each vector of a wrdata file, which repeats the first column before
+    every vector; the lines must be whole and finite, and with increasing the first column must
+    rise from line to line."""
+    firsts = []
     columns = [[] for _ in range(vectors)]
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
@@ -57,12 +59,18 @@ def parse_wrdata(text, vectors):
         if not all(math.isfinite(value) for value in values):
             raise WaveformError(f"line {number}: not finite: {line.strip()!r}")
         if any(values[2 * k] != values[0] for k in range(vectors)):
-            raise WaveformError(f"line {number}: the time columns differ")
-        if times and values[0] <= times[-1]:
+            raise WaveformError(f"line {number}: the time or sweep columns differ")
+        if increasing and firsts and values[0] <= firsts[-1]:
             raise WaveformError(f"line {number}: time does not increase")
-        times.append(values[0])
+        firsts.append(values[0])
         for k in range(vectors):
             columns[k].append(values[2 * k + 1])
+    return firsts, columns
+
+
+def parse_wrdata(text, vectors):
+    """Time and each vector of a wrdata file, with time increasing over at least MINIMUM_POINTS."""
+    times, columns = parse_columns(text, vectors, increasing=True)
     if len(times) < MINIMUM_POINTS:
         raise WaveformError(f"only {len(times)} points")
     return times, columns
