@@ -1,5 +1,9 @@
 supply: idle supply current with the trim clock stopped, in each range and in power-down
 .option method=gear reltol=1e-4
+* chgtol holds each node's charge error to its own charge, not to 1e-14 C, so the step
+* shortens as the release delay's reader and kit gates switch; at the default the run
+* stopped there at one corner (doc/failures/channel_timestep_at_clock_edge.rst).
+.option chgtol=1e-16
 .include circuits/mpd_opamp.sp
 .include circuits/mpd_trim_dac.sp
 .include circuits/mpd_core.sp

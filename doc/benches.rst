@@ -268,19 +268,20 @@ that it made (doc/failures/channel_timestep_at_clock_edge.rst).
      - 9 of 9 through
      - 4 of 5 through; at 250 us the start pulse was missed and the run stopped at 0.401 ms
        with the latch deciding outside a search
-   * - as above with the latch clocked only during a search and a 150 us start pulse
+   * - as above with the latch clocked only during a search and a 150 us start pulse (the
+       tree as it stands)
      - 9 of 9 through
      - 5 of 5 through
-   * - as above with chgtol 1e-16 (the tree as it stands)
+   * - as above with chgtol 1e-16 in the whole configuration (a trial, not kept)
      - 9 of 9 through
      - 5 of 5 through
 
-In the last run (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 21 min of wall time and
-98.5 min of CPU for its 14 runs, against 70.1 min before chgtol) the trimmed offsets lie from
--0.129 mV (the nominal run) to +0.041 mV at tt, with codes 28 to 30, and at -0.111 mV at slow,
-where every start time gives code 28 and the same figures, because the search runs on the same
-clock edges once the start has been taken. The rows that the bench feeds hold on every run;
-channel_gain_typical, a row of tt, reads the slow corner's 27.2 kOhm there and is not counted.
+On the tree as it stands (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 15.6 min of wall
+time and 70.1 min of CPU for its 14 runs; 98.5 min in the trial with chgtol, with the same figures)
+the trimmed offsets lie from -0.129 mV (the nominal run) to +0.041 mV at tt, with codes 28 to 30,
+and at -0.111 mV at slow, where every start time gives code 28 and the same figures, because the
+search runs on the same clock edges once the start has been taken. The rows that the bench feeds
+hold on every run; channel_gain_typical, a row of tt, reads the slow corner's 27.2 kOhm there and is not counted.
 
 Results
 -------

@@ -929,7 +929,7 @@ Wake-up order):
 Waking with light on never drives out or sum far below vss: over the wake
 bench with zero light, full scale and 1 mA in each range at 1.5 pF, out stays
 above -0.039 V (wake_output, limit -0.1 V) and sum above -0.205 V (wake_sum,
-limit -0.3 V) at tt, slow and fast, and above -0.048 V and -0.207 V at the
+limit -0.3 V) at tt, slow and fast, and above -0.048 V and -0.206 V at the
 crossings. Before the release out sits at the rail, so it is not a reading;
 after it the output is not monotonic: in the dark it undershoots to 0.10 V
 (low range) and 0.14 V (high range) for about 0.1 us, and at 1 mA in the high
@@ -963,7 +963,7 @@ step to 1 mA the output stays below its full-scale level for 4.6 to 12.1 ns
 (overload_entry, limit 20 ns) and sum stays above -0.163 V (overload_entry_sum,
 limit -0.3 V), in both ranges, at 1.5 and 3 pF, at tt, slow and fast; the
 lowest out is 0.74 V (high range, tt). At the crossings the figures are
-11.9 ns and -0.205 V at worst (doc/crossings.rst).
+12.0 ns and -0.201 V at worst (doc/crossings.rst).
 
 .. image:: datasheet/overload_entry.png
 

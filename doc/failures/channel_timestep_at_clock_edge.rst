@@ -77,19 +77,20 @@ Fix
   where ngspice restarts at first order with a tenth of the edge as its step.
 - The start pulse lasts 150 us, so a rising edge of ck takes it wherever it
   starts. Its start is a parameter, tstart.
-- The channel's configuration sets chgtol to 1e-16 C. ngspice allows each
+- The wake and supply benches set chgtol to 1e-16 C. ngspice allows each
   node's charge an error of reltol times the larger of its charge and
   chgtol, so at the default of 1e-14 C a node of a few fF, as a kit cell's,
   is allowed the error of a node several times larger; at 1e-16 C each node
-  is held to its own charge, and the step shortens as such a node starts to
-  move. This is a tighter tolerance, not a smaller largest step: the channel
-  bench's largest step is back at 100 ns, where it was before it was halved.
-  It is the one setting that is kept from the list above, because it only
-  tightens the solution, and the wake release ran through with it where it
-  had stopped.
+  is held to its own charge. It is kept from the list above because it only
+  tightens the solution, and both benches ran through with it where they had
+  stopped. It was tried in the whole configuration as well: the channel
+  bench then ran through as it does without it, at 40 % more CPU, so it was
+  kept out of the other benches. The channel bench's largest step is back at
+  100 ns, where it was before it was halved.
 
 With these, ``make channel-robustness`` ran through on two samples each of
 seeds 7, 11 and 23 at tt and from five start times at slow (doc/benches.rst),
-and the wake and supply benches ran through at every corner. chgtol costs
-CPU: 11 to 50 % more on the short benches at tt (overload 29.7 to 33.1 s,
-supply 22.4 to 27.8 s, step 11.1 to 14.3 s, wake_light 32.7 to 49.0 s).
+and the wake and supply benches ran through at every corner and crossing. In
+the trial with chgtol in the whole configuration it cost 11 to 50 % more CPU
+on the short benches at tt (overload 29.7 to 33.1 s, supply 22.4 to 27.8 s,
+step 11.1 to 14.3 s, wake_light 32.7 to 49.0 s) and 40 % on the channel bench.
