@@ -93,7 +93,7 @@ xchan vdd 0 pd vref ibias out ckl trim_en code5 code4 code3 code2 code1 code0 cm
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
-tran 100n 3m 0 100n
+tran 200n 3m 0 200n
 
 * CODE
 let half = v(vdd)[length(time) - 1] / 2

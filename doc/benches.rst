@@ -247,7 +247,7 @@ Channel over seeds and clock phases (benches/channel.sp)
 benches/channel.sp runs the whole channel for 3 ms: the supply ramp, a reset, a start pulse at
 ``tstart`` (220 us unless set) that the logic takes on the next rising edge of ck, the search
 through d_cosim, then the trimmed offset, the dark output and the gain from a 28 uA step. Its
-largest step is 100 ns. ``make channel-robustness`` runs it at tt on two mismatch samples (and
+largest step is 200 ns. ``make channel-robustness`` runs it at tt on two mismatch samples (and
 the nominal run) of each of the seeds 7, 11 and 23, and at slow with no samples and tstart at
 210, 230, 250, 270 and 290 us, five places in one 100 us clock period (250 us falls 0.1 ns before
 a rising edge of ck). A run has gone through when signoff printed the bench's figures and no row
@@ -268,20 +268,23 @@ that it made (doc/failures/channel_timestep_at_clock_edge.rst).
      - 9 of 9 through
      - 4 of 5 through; at 250 us the start pulse was missed and the run stopped at 0.401 ms
        with the latch deciding outside a search
-   * - as above with the latch clocked only during a search and a 150 us start pulse (the
-       tree as it stands)
+   * - as above with the latch clocked only during a search and a 150 us start pulse
      - 9 of 9 through
      - 5 of 5 through
    * - as above with chgtol 1e-16 in the whole configuration (a trial, not kept)
      - 9 of 9 through
      - 5 of 5 through
+   * - the third row with a 200 ns largest step (the tree as it stands)
+     - 9 of 9 through
+     - 5 of 5 through
 
-On the tree as it stands (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 15.6 min of wall
-time and 70.1 min of CPU for its 14 runs; 98.5 min in the trial with chgtol, with the same figures)
-the trimmed offsets lie from -0.129 mV (the nominal run) to +0.041 mV at tt, with codes 28 to 30,
-and at -0.111 mV at slow, where every start time gives code 28 and the same figures, because the
-search runs on the same clock edges once the start has been taken. The rows that the bench feeds
-hold on every run; channel_gain_typical, a row of tt, reads the slow corner's 27.2 kOhm there and is not counted.
+On the tree as it stands (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 9.7 min of wall
+time and 45.6 min of CPU for its 14 runs, against 70.1 min at 100 ns and 98.5 min in the trial
+with chgtol, all three with the same figures) the trimmed offsets lie from -0.129 mV (the nominal
+run) to +0.041 mV at tt, with codes 28 to 30, and at -0.111 mV at slow, where every start time
+gives code 28 and the same figures, because the search runs on the same clock edges once the
+start has been taken. The rows that the bench feeds hold on every run; channel_gain_typical, a
+row of tt, reads the slow corner's 27.2 kOhm there and is not counted.
 
 Results
 -------

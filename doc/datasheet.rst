@@ -183,16 +183,20 @@ over the samples is given, and a pair of figures is for Cpd = 1.5 / 3 pF.
 Two views are listed:
 
 - extracted core: mpd_core from its layout (Magic, capacitance only), every
-  other block schematic. These figures are from ``signoff run
-  signoff/mpd_tia.toml --release`` on 2026-12-25, the run that the README's
-  results table records. The model rows compare the model with the
-  transistors of the extracted core at the same corner.
+  other block schematic. These figures are from the ``signoff run
+  signoff/mpd_tia.toml`` of ``.ci/run`` on a fresh clone of this tree on
+  2026-12-25, the run that the README's results table records. The model
+  rows compare the model with the transistors of the extracted core at the
+  same corner. Rows that the README marks schematic (the block benches) come
+  from the same run.
 - schematic: every block schematic, from ``signoff sim signoff/mpd_tia.toml
   noise ac loop dc --corner tt,slow,fast --schematic -j 3`` and, for the
   trim rows, ``signoff sim signoff/mpd_tia.toml trim --corner
-  tt,slow,fast --samples 30 --schematic -j 3``. The channel, fuse, drift,
-  supply, mode transient, leakage and model benches were not run on the
-  schematic for this sheet.
+  tt,slow,fast --samples 30 --schematic -j 3``, on the tree before the
+  clamp's slew boost, the release delay and the latch's clock gate; they were
+  not run again on this tree, where the mismatch draws of each sample differ.
+  The channel, fuse, drift, supply, mode transient, leakage and model benches
+  were not run on the schematic for this sheet.
 
 The two views do not draw the same mismatch for a sample, because the
 netlists differ, so only the ranges compare.
@@ -585,14 +589,19 @@ netlists differ, so only the ranges compare.
      - -5.4
      - -91.6
 
-Two rows are not met. The op-amp's open-loop gain is 63.6 dB at fast against
+Three rows are not met. The op-amp's open-loop gain is 63.6 dB at fast against
 70 dB, and its load stack leaves saturation at ff and 85 C (-91.6 mV). Both are
 recorded as out of reach after three attempts each
 (doc/failures/opamp_open_loop_gain.rst,
 doc/failures/opamp_saturation_margin.rst). The trim search nulls the offset
 with the open-loop output at vdd/4, near the rest level, and the DAC's
 half-step cell centres what the low gain leaves, so every trimmed sample
-holds the 0.4 mV limit with their mean within 0.02 mV of zero. The trim
+holds the 0.4 mV limit. The mean of the 30 trimmed samples, though, reads
+-0.0302 mV at slow against -0.03 mV (offset_trimmed_mean): the channel's
+netlist gained devices before the core in this change, so every sample's
+mismatch draw changed, and the model's 1000 offsets put the mean itself at
+-0.022 mV at tt and slow, 8 uV inside the limit. The row stands in
+signoff/pending; re-centring the half-step cell would fix it. The trim
 range is the distance from zero offset to the nearer end of the DAC's reach,
 so a positive figure means the untrimmed offset lies inside the range.
 
@@ -653,6 +662,18 @@ schematics. The noise, ac and channel benches were not run at the crossings.
      - at least 30
      - -91.8, missed
      - ff_hot_low
+   * - overload_entry (ns)
+     - at most 20
+     - 12.0
+     - ss_hot_low, high range, 3 pF
+   * - overload_margin (mV)
+     - at least 50
+     - 42.3, missed
+     - ss_hot_low, high range
+   * - release_delay (us)
+     - 1 to 2
+     - 1.21 and 1.72
+     - ff_hot_low and ff_wcs
 
 Every other row of the modes holds at the crossings as well
 (doc/crossings.rst). The DAC step spans 94.4 to 114.5 nA over the corners and

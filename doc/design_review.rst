@@ -352,7 +352,7 @@ Findings
        now clocked only during a search (it decided each period with one
        input device off, and kicked out), the clock and the logic's bridges
        have 100 ps edges, the start pulse lasts 150 us with its start as a
-       parameter, the largest step is back at 100 ns, and the wake and supply
+       parameter, the largest step is 200 ns (100 ns before it was halved), and the wake and supply
        benches, which stopped at the release of sum, set chgtol to 1e-16 C
        (doc/failures/channel_timestep_at_clock_edge.rst).
      - make channel-robustness: tt on two samples of seeds 7, 11 and 23, slow

@@ -85,10 +85,13 @@ Fix
   tightens the solution, and both benches ran through with it where they had
   stopped. It was tried in the whole configuration as well: the channel
   bench then ran through as it does without it, at 40 % more CPU, so it was
-  kept out of the other benches. The channel bench's largest step is back at
-  100 ns, where it was before it was halved.
+  kept out of the other benches.
+- The channel bench's largest step is 200 ns, twice the 100 ns that it had
+  before it was halved: with the mends above it ran through on every seed
+  and start time at 100 ns and at 200 ns with the same figures, and 200 ns
+  takes 35 % less CPU (45.6 against 70.1 min for the 14 runs).
 
-With these, ``make channel-robustness`` ran through on two samples each of
+With these, ``make channel-robustness`` ran through at 200 ns on two samples each of
 seeds 7, 11 and 23 at tt and from five start times at slow (doc/benches.rst),
 and the wake and supply benches ran through at every corner and crossing. In
 the trial with chgtol in the whole configuration it cost 11 to 50 % more CPU

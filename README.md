@@ -16,15 +16,16 @@ A trimmed, low-noise transimpedance channel for the monitor photodiode of a lase
  ibias --> mpd_bias --> vbp                                                  |
                   mpd_trim_dac (code, half = trim_en)    q = cmp --> mpd_trim_sar --> code[5:0], trim_en
  high_range, enable, trim_en --> mpd_modes (kit gates) --> every switch   enable --> mpd_trim_sar
+ enable --> mpd_delay --> hold, release: sum and S2 let go 1.4 to 1.6 us after the bias, out at once
 ```
 
-In operation the op-amp's sensing gate sits on the summing node, and the output follows the photocurrent. In the high range (high_range high) Rf2 and Cf2 join the feedback through S2, the op-amp senses y, the far end of S2, and a second output slice sources the larger current. enable low pulls the bias lines to their off rails, shunts the ibias pin and ties sum and out to vss, and above full scale a clamp holds sum just below vref so the output stays above its full-scale level up to 1 mA. For trim the photodiode is isolated, trim_en moves the sensing gate to vref, the loop opens, and the trim logic (rtl/mpd_trim_sar.sv) runs a successive-approximation search of the DAC code with three latch votes a bit (2.4 ms at a 10 kHz clock). The code is then kept in fuses and loaded through fuse_load at every power-up, with no clock edge needed. It survives power-down. A real-number model of the channel (rtl/mpd_channel_rn.sv) serves chip-level runs.
+In operation the op-amp's sensing gate sits on the summing node, and the output follows the photocurrent. In the high range (high_range high) Rf2 and Cf2 join the feedback through S2, the op-amp senses y, the far end of S2, and a second output slice sources the larger current. enable low pulls the bias lines to their off rails, shunts the ibias pin and ties sum and out to vss; at enable high the bias and out come up at once and a release delay (mpd_delay) lets go of sum and S2 1.4 to 1.6 us later, so waking with light on holds out and sum near vss. Above full scale a clamp holds sum just below vref so the output stays above its full-scale level up to 1 mA, and a slew boost in the clamp catches a 5 ns step into overload with sum kept well above -0.3 V. For trim the photodiode is isolated, trim_en moves the sensing gate to vref, the loop opens, and the trim logic (rtl/mpd_trim_sar.sv) runs a successive-approximation search of the DAC code with three latch votes a bit (2.4 ms at a 10 kHz clock). The code is then kept in fuses and loaded through fuse_load at every power-up, with no clock edge needed. It survives power-down. A real-number model of the channel (rtl/mpd_channel_rn.sv) serves chip-level runs.
 
 The datasheet is doc/datasheet.rst, with its curves in doc/datasheet/. The design and its derivation are in doc/design.rst, the blocks in doc/blocks_bias_dac.rst and doc/blocks_latch_logic.rst, the benches in doc/benches.rst, the model in doc/model.rst, the logic's flow in doc/flow.rst, the layout in doc/layout.rst, the crossing corners in doc/crossings.rst, and the review in doc/design_review.rst.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/mpd_tia.toml --release` on 2026-12-25, and of `signoff run signoff/mpd_core.toml --release` for the mpd_core row, with the same benches that `.ci/run` runs, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Where a row takes mismatch samples, the range over the samples is given. The rows from high_gain_typical to sum_leakage are the second range, the power-down and the overload.
+Every figure below is from the `signoff run signoff/mpd_tia.toml` of `.ci/run` on a fresh clone of this tree on 2026-12-25 (the run whose time is given under CI time), and from the `signoff run signoff/mpd_core.toml` of the same `.ci/run` for the mpd_core row, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Where a row takes mismatch samples, the range over the samples is given. The rows from high_gain_typical to sum_leakage are the second range, the power-down and the overload, and the rows from overload_entry to release_delay their transients: a 5 ns step into overload (benches/step.sp) and a wake-up with light (benches/wake_light.sp) in each range, and the release delay on its block bench.
 
 The op-amp core with its trim DAC and the second output slice (mpd_core) is drawn (doc/layout.rst). Both configurations list it with its layout, so the channel's benches simulate its extracted netlist (Magic, capacitance only), while the bias, gates, clamp, mode gates, trim reference, latch and feedback network, which are not drawn, stay schematic with estimated wire loads. The view column says "extracted core" for such runs. signoff's own table labels these rows "on the schematic", while the cells file of every channel bench in the run holds mpd_core as "extracted by Magic". The block benches, the leakage bench and the headroom bench run on schematics, the headroom bench because its device probes need the schematic's device names (doc/benches.rst). The logic rows come from Icarus (RTL, and the routed netlist for the reset test) and from the kit's OpenROAD flow.
 
@@ -87,7 +88,7 @@ The op-amp core with its trim DAC and the second output slice (mpd_core) is draw
 
 The low range keeps its figures with the new switches, clamp and slice on its nodes. Against the landed channel (extracted core, before the modes) the worst input noise is 1.78 nA against 1.77 nA, the worst bandwidth 2.98 MHz against 2.96 MHz, and the worst phase margin 62.5 degrees against 63.4 degrees, at fast with 3 pF. The margin lost is the off capacitance of S2 and the clamp on sum.
 
-mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 26624 um2 (23102 um2 before the second slice). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation. The trim logic routes with no violation in the kit's stock OpenROAD flow at a 20 ns clock, with a 5 % derate at the slow and fast Liberty corners (doc/flow.rst, doc/logic_routed.png). The five planted faults are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, Cf drawn at twice its area fails bandwidth (and moves the model's bw_mhz with it, doc/model.rst), each bit decided by its last vote instead of the majority fails logic_bench, the Kelvin gate TG3 wired to sum instead of y fails range_ratio, and the DAC's bit 3 drawn onto the wrong loads fails LVS.
+mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 26624 um2 (23102 um2 before the second slice). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation. The trim logic routes with no violation in the kit's stock OpenROAD flow at a 20 ns clock, with a 5 % derate at the slow and fast Liberty corners (doc/flow.rst, doc/logic_routed.png). The six planted faults are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, Cf drawn at twice its area fails bandwidth (and moves the model's bw_mhz with it, doc/model.rst), each bit decided by its last vote instead of the majority fails logic_bench, the Kelvin gate TG3 wired to sum instead of y fails range_ratio, the DAC's bit 3 drawn onto the wrong loads fails LVS, and sum released on enable with the bias instead of after the release delay fails wake_sum (tests/faults/sum_released_with_bias.patch).
 
 The offsets are after trim unless the row says untrimmed, and fuse_offset is taken after a power-up that loads the trim code from the fuse pins with the clock stopped. The trim search now nulls the offset with the open-loop output at vdd/4, near the 0.2 V rest level, and a half-unit cell centres the residual, so the mean of the trimmed offsets lies within 0.02 mV of zero at every corner (doc/failures/trim_residual_centring.rst). The op-amp's open-loop gain is below the 70 dB that the trim budget asked for, and its load stack leaves saturation at ff and 85 C. Both rows are recorded as out of reach after three attempts each (doc/failures/opamp_saturation_margin.rst, doc/failures/opamp_open_loop_gain.rst). signoff/pending holds them and one project entry, overload_margin at the ss_hot_low crossing (42.3 mV against 50 mV, doc/crossings.rst), which holds at tt, slow and fast. With 10 nV/rtHz on vref and 100 nV/rtHz on vdd the noise stays at 2.0 nA at worst. doc/noise_vs_density.csv (`make noise-density`, fast, extracted core) gives the noise against each density.
 
