@@ -225,8 +225,8 @@ netlists differ, so only the ranges compare.
    * - input_noise_supply (nA rms)
      - at most 2.5
      - extracted core
-     - 1.68 / 1.79
-     - 1.46 / 1.57
+     - 1.69 / 1.79
+     - 1.47 / 1.57
      - 1.91 / 2.02
    * -
      -
@@ -238,7 +238,7 @@ netlists differ, so only the ranges compare.
      - at least 2
      - extracted core
      - 3.73 / 3.94
-     - 2.98 / 3.13
+     - 2.98 / 3.14
      - 4.88 / 5.07
    * -
      -
@@ -261,9 +261,9 @@ netlists differ, so only the ranges compare.
    * - phase_margin (deg)
      - at least 55
      - extracted core
-     - 78.2 / 73.1
+     - 78.1 / 73.0
      - 89.3 / 84.0
-     - 67.4 / 62.5
+     - 67.4 / 62.4
    * -
      -
      - schematic
@@ -273,14 +273,14 @@ netlists differ, so only the ranges compare.
    * - model_bandwidth (%)
      - at most 10
      - extracted core
-     - 0.19
-     - 1.05
-     - 1.01
+     - 0.22
+     - 1.08
+     - 1.02
    * - model_noise (%)
      - at most 10
      - extracted core
+     - 0.81
      - 0.82
-     - 0.83
      - 0.84
    * - channel_gain_typical (kOhm)
      - 24.75 to 25.25
@@ -291,9 +291,9 @@ netlists differ, so only the ranges compare.
    * - channel_gain, 2 samples (kOhm)
      - 22 to 28
      - extracted core
-     - 24.94 to 24.99
-     - 27.17 to 27.22
-     - 22.69 to 22.74
+     - 24.93 to 24.99
+     - 27.16 to 27.22
+     - 22.68 to 22.73
    * - nonlinearity (% FS)
      - at most 0.2
      - extracted core
@@ -321,9 +321,9 @@ netlists differ, so only the ranges compare.
    * - offset_trimmed, 30 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - -0.126 to 0.100
-     - -0.115 to 0.071
-     - -0.113 to 0.139
+     - -0.224 to 0.092
+     - -0.096 to 0.071
+     - -0.115 to 0.148
    * -
      -
      - schematic
@@ -333,9 +333,9 @@ netlists differ, so only the ranges compare.
    * - offset_trimmed_mean, 30 samples (mV)
      - -0.03 to 0.03
      - extracted core
-     - -0.003
-     - -0.013
-     - 0.017
+     - -0.025
+     - -0.030
+     - 0.027
    * -
      -
      - schematic
@@ -345,9 +345,9 @@ netlists differ, so only the ranges compare.
    * - offset_untrimmed, 30 samples (mV)
      - reported
      - extracted core
-     - 0.03 to 1.21
-     - 0.09 to 1.32
-     - 0.48 to 1.58
+     - -0.14 to 1.05
+     - -0.04 to 1.14
+     - 0.27 to 1.45
    * -
      -
      - schematic
@@ -357,9 +357,9 @@ netlists differ, so only the ranges compare.
    * - trim_range, 30 samples (mV)
      - at least 0
      - extracted core
-     - 6.45 to 7.60
-     - 4.99 to 6.17
-     - 7.54 to 8.67
+     - 6.69 to 7.57
+     - 5.23 to 6.20
+     - 7.79 to 8.97
    * -
      -
      - schematic
@@ -369,25 +369,25 @@ netlists differ, so only the ranges compare.
    * - channel_offset, 2 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - -0.086 to 0.082
-     - -0.106 to 0.062
-     - 0.021 to 0.088
+     - 0.034 to 0.093
+     - -0.103 to 0.059
+     - -0.004 to 0.091
    * - fuse_offset, 2 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - 0.005 to 0.093
-     - -0.028 to 0.014
-     - -0.048 to 0.035
+     - -0.055 to 0.053
+     - -0.082 to 0.071
+     - -0.024 to 0.013
    * - offset_drift, 30 samples (mV)
      - at most 1 (stretch)
      - extracted core
-     - 0.08 to 0.28
+     - 0.05 to 0.24
      -
      -
    * - supply_current (mA)
      - at most 0.62
      - extracted core
-     - 0.280
+     - 0.282
      -
      -
    * - high_gain_typical (kOhm)
@@ -454,8 +454,8 @@ netlists differ, so only the ranges compare.
      - at least 2
      - extracted core
      - 7.89 / 8.10
-     - 6.46 / 6.60
-     - 10.08 / 10.32
+     - 6.46 / 6.61
+     - 10.08 / 10.31
    * -
      -
      - schematic
@@ -478,7 +478,7 @@ netlists differ, so only the ranges compare.
      - at least 55
      - extracted core
      - 85.1 / 81.6
-     - 91.3 / 89.5
+     - 91.3 / 89.4
      - 75.1 / 71.0
    * -
      -
@@ -501,9 +501,9 @@ netlists differ, so only the ranges compare.
    * - high_offset_trimmed, 30 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - -0.132 to 0.102
-     - -0.112 to 0.073
-     - -0.115 to 0.141
+     - -0.221 to 0.098
+     - -0.095 to 0.078
+     - -0.108 to 0.160
    * -
      -
      - schematic
@@ -513,13 +513,13 @@ netlists differ, so only the ranges compare.
    * - model_bandwidth_high (%)
      - at most 10
      - extracted core
-     - 1.40
-     - 3.61
+     - 1.39
+     - 3.63
      - 1.60
    * - high_supply_current (mA)
      - at most 0.62
      - extracted core
-     - 0.600
+     - 0.603
      -
      -
    * - range_settle (us)
@@ -531,21 +531,21 @@ netlists differ, so only the ranges compare.
    * - powerdown_current (uA)
      - at most 1
      - extracted core
-     - 0.010
+     - 0.049
      -
      -
    * - wake_time (us)
      - at most 20
      - extracted core
-     - 0.45
-     - 0.63
-     - 0.45
+     - 1.92
+     - 2.03
+     - 1.89
    * - powerdown_clamp (mV)
      - at most 50
      - extracted core
      - 28.1
      - 31.5
-     - 29.1
+     - 29.0
    * - overload_output (mV over full scale)
      - at least 0
      - extracted core
@@ -561,14 +561,56 @@ netlists differ, so only the ranges compare.
    * - overload_recovery (us)
      - at most 20
      - extracted core
-     - 0.42
-     - 0.35
-     - 0.46
+     - 0.54
+     - 0.52
+     - 0.61
    * - sum_leakage (nA)
      - at most 5
      - extracted core
      -
      -
+     - 2.26
+   * - overload_entry, both ranges, 1.5 and 3 pF (ns)
+     - at most 20
+     - extracted core
+     - 4.66 to 8.82
+     - 5.04 to 12.05
+     - 4.60 to 8.11
+   * - overload_entry_sum, lowest (V)
+     - at least -0.3
+     - extracted core
+     - -0.156
+     - -0.136
+     - -0.163
+   * - clamp_overshoot, highest (%)
+     - at most 20
+     - extracted core
+     - 4.6
+     - 2.2
+     - 9.5
+   * - overload_margin, worse range (mV)
+     - at least 50
+     - extracted core
+     - 69.8
+     - 66.2
+     - 63.1
+   * - wake_output, both ranges, 1.5 pF (V)
+     - at least -0.1
+     - extracted core
+     - -0.032
+     - -0.039
+     - -0.023
+   * - wake_sum, both ranges, 1.5 pF (V)
+     - at least -0.3
+     - extracted core
+     - -0.186
+     - -0.205
+     - -0.166
+   * - release_delay (us)
+     - 1 to 2
+     - schematic
+     - 1.50
+     - 1.63
      - 1.43
    * - opamp_gain (dB)
      - at least 70
@@ -949,7 +991,7 @@ Wake-up order):
 
 Waking with light on never drives out or sum far below vss: over the wake
 bench with zero light, full scale and 1 mA in each range at 1.5 pF, out stays
-above -0.039 V (wake_output, limit -0.1 V) and sum above -0.205 V (wake_sum,
+above -0.040 V (wake_output, limit -0.1 V) and sum above -0.206 V (wake_sum,
 limit -0.3 V) at tt, slow and fast, and above -0.048 V and -0.206 V at the
 crossings. Before the release out sits at the rail, so it is not a reading;
 after it the output is not monotonic: in the dark it undershoots to 0.10 V

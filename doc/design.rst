@@ -522,7 +522,7 @@ its gate slews at 1 uA / 1 pF = 1 V/us. The boost is sized from this budget:
 
 On the extracted core sum's lowest point after the step is -0.065 to
 -0.163 V over both ranges, 1.5 and 3 pF and the three corners, and out
-stays below full scale for 4.6 to 12.0 ns (``sim step --corner
+stays below full scale for 4.6 to 12.1 ns (``sim step --corner
 tt,slow,fast``). The level loop then takes the current over within about
 0.5 us, sum rises above the trip point and the boost lets go. The two
 followers never fight, because the boost only acts below the level.
@@ -555,9 +555,9 @@ delay and resets the delay's capacitor in about 30 ns, so a short power-down
 starts a full wait again.
 
 With zero light, full scale and 1 mA at each wake-up, out stays above
--0.040 V and sum above -0.205 V at tt, slow and fast in both ranges with
+-0.040 V and sum above -0.206 V at tt, slow and fast in both ranges with
 1.5 pF (``sim wake_light --corner tt,slow,fast``), and the output settles
-within 1 mV 1.90 to 2.02 us after enable (wake_time), against 0.45 to
+within 1 mV 1.89 to 2.03 us after enable (wake_time), against 0.45 to
 0.63 us before the delay was added. With 1 mA the T switch holds sum 92 mV
 below vss during the wait, inside the 0.3 V that keeps the NMOS switches on
 sum off.

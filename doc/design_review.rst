@@ -313,7 +313,7 @@ Findings
      - serious
      - A slew boost: a comparator skewed 1:27 on sum switches a 50 uA
        replica onto a second follower's gate, so the step is caught within
-       a nanosecond. out stays below full scale for 4.6 to 12.0 ns and sum
+       a nanosecond. out stays below full scale for 4.6 to 12.1 ns and sum
        stays above -0.163 V over both ranges, 1.5 and 3 pF, tt, slow and
        fast (doc/design.rst, Entry into overload).
      - overload_entry, overload_entry_sum (step bench)
@@ -324,7 +324,7 @@ Findings
      - mpd_delay releases sum and S2 1.40 to 1.63 us after enable, timed by
        a tenth of ibias into 2.2 pF; out is released at once and the boost
        is armed with the bias (doc/design.rst, Wake-up order). out stays
-       above -0.040 V and sum above -0.205 V.
+       above -0.040 V and sum above -0.206 V.
      - wake_output, wake_sum (wake_light bench); release_delay; the delay at
        the four crossings in doc/crossings.rst
    * - F3

@@ -504,16 +504,16 @@ within 1 mV of full scale through its loop.
      - slow
      - fast
    * - model bench, overload_recovery_us (model)
-     - 0.32 / 0.10
-     - 0.37 / 0.15
-     - 0.27 / 0.12
-   * - ``signoff sim signoff/mpd_tia.toml overload --corner tt,slow,fast`` (transistors)
-     - 0.42 / 0.33
-     - 0.35 / 0.29
-     - 0.46 / 0.35
+     - 0.29 / 0.10
+     - 0.29 / 0.13
+     - 0.26 / 0.11
+   * - overload bench of the ``.ci/run`` of this tree (transistors)
+     - 0.54 / 0.42
+     - 0.52 / 0.44
+     - 0.61 / 0.44
 
 The model leaves out the overload clamp's own amplifier, whose release adds
-to the transistors' time, so it recovers up to three times faster in the high
+to the transistors' time, so it recovers up to four times faster in the high
 range. Both lie far inside the overload_recovery row's 20 us.
 
 Range change and wake-up

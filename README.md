@@ -32,43 +32,50 @@ The op-amp core with its trim DAC and the second output slice (mpd_core) is draw
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
 | channel_gain_typical (kOhm) | 24.75 to 25.25 | 24.97 |  |  | extracted core | met |
-| channel_gain, 2 samples (kOhm) | 22 to 28 | 24.94 to 24.99 | 27.17 to 27.22 | 22.69 to 22.74 | extracted core | met |
-| channel_offset, 2 samples (mV) | -0.4 to 0.4 | -0.086 to 0.082 | -0.106 to 0.062 | 0.021 to 0.088 | extracted core | met |
-| fuse_offset, 2 samples (mV) | -0.4 to 0.4 | 0.005 to 0.093 | -0.028 to 0.014 | -0.048 to 0.035 | extracted core | met |
+| channel_gain, 2 samples (kOhm) | 22 to 28 | 24.93 to 24.99 | 27.16 to 27.22 | 22.68 to 22.73 | extracted core | met |
+| channel_offset, 2 samples (mV) | -0.4 to 0.4 | 0.034 to 0.093 | -0.103 to 0.059 | -0.004 to 0.091 | extracted core | met |
+| fuse_offset, 2 samples (mV) | -0.4 to 0.4 | -0.055 to 0.053 | -0.082 to 0.071 | -0.024 to 0.013 | extracted core | met |
 | input_noise, Cpd 1.5 / 3 pF (nA rms) | at most 2.5 | 1.46 / 1.53 | 1.21 / 1.27 | 1.70 / 1.78 | extracted core | met |
-| input_noise_supply, Cpd 1.5 / 3 pF (nA rms) | at most 2.5 | 1.68 / 1.79 | 1.46 / 1.57 | 1.91 / 2.02 | extracted core | met |
-| bandwidth, Cpd 1.5 / 3 pF (MHz) | at least 2 | 3.73 / 3.94 | 2.98 / 3.13 | 4.88 / 5.07 | extracted core | met |
+| input_noise_supply, Cpd 1.5 / 3 pF (nA rms) | at most 2.5 | 1.69 / 1.79 | 1.47 / 1.57 | 1.91 / 2.02 | extracted core | met |
+| bandwidth, Cpd 1.5 / 3 pF (MHz) | at least 2 | 3.73 / 3.94 | 2.98 / 3.14 | 4.88 / 5.07 | extracted core | met |
 | peaking, Cpd 1.5 / 3 pF (dB) | under 2 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core | met |
-| phase_margin, Cpd 1.5 / 3 pF (deg) | at least 55 | 78.2 / 73.1 | 89.3 / 84.0 | 67.4 / 62.5 | extracted core | met |
-| model_bandwidth (%) | at most 10 | 0.19 | 1.05 | 1.01 | model against extracted core | met |
-| offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.126 to 0.100 | -0.115 to 0.071 | -0.113 to 0.139 | extracted core | met |
-| offset_trimmed_mean, 30 samples (mV) | -0.03 to 0.03 | -0.003 | -0.013 | 0.017 | extracted core | met |
-| trim_range, 30 samples (mV) | at least 0 | 6.45 to 7.60 | 4.99 to 6.17 | 7.54 to 8.67 | extracted core | met |
-| offset_untrimmed, 30 samples (mV) | reported | 0.03 to 1.21 | 0.09 to 1.32 | 0.48 to 1.58 | extracted core | reported |
-| offset_drift, 30 samples (mV) | at most 1 (stretch) | 0.08 to 0.28 |  |  | extracted core | met |
+| phase_margin, Cpd 1.5 / 3 pF (deg) | at least 55 | 78.1 / 73.0 | 89.3 / 84.0 | 67.4 / 62.4 | extracted core | met |
+| model_bandwidth (%) | at most 10 | 0.22 | 1.08 | 1.02 | model against extracted core | met |
+| offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.224 to 0.092 | -0.096 to 0.071 | -0.115 to 0.148 | extracted core | met |
+| offset_trimmed_mean, 30 samples (mV) | -0.03 to 0.03 | -0.025 | -0.0302 | 0.027 | extracted core | missed at slow, pending |
+| trim_range, 30 samples (mV) | at least 0 | 6.69 to 7.57 | 5.23 to 6.20 | 7.79 to 8.97 | extracted core | met |
+| offset_untrimmed, 30 samples (mV) | reported | -0.14 to 1.05 | -0.04 to 1.14 | 0.27 to 1.45 | extracted core | reported |
+| offset_drift, 30 samples (mV) | at most 1 (stretch) | 0.05 to 0.24 |  |  | extracted core | met |
 | nonlinearity (% FS) | at most 0.2 | 0.0015 | 0.0011 | 0.0023 | extracted core | met |
 | output_swing (V) | at least 0.9 | 1.18 | 1.07 | 1.25 | extracted core | met |
-| supply_current (mA) | at most 0.62 | 0.280 |  |  | extracted core | met |
+| supply_current (mA) | at most 0.62 | 0.282 |  |  | extracted core | met |
 | high_gain_typical (kOhm) | 2.475 to 2.525 | 2.492 |  |  | extracted core | met |
 | high_gain (kOhm) | 2.2 to 2.8 | 2.492 | 2.713 | 2.265 | extracted core | met |
 | range_ratio (%) | -0.5 to 0.5 | -0.19 | -0.25 | -0.29 | extracted core | met |
 | high_nonlinearity (% FS) | at most 0.2 | 0.0013 | 0.0031 | 0.0425 | extracted core | met |
 | high_output_swing (V) | at least 0.9 | 1.12 | 1.03 | 0.98 | extracted core | met |
-| high_bandwidth, Cpd 1.5 / 3 pF (MHz) | at least 2 | 7.89 / 8.10 | 6.46 / 6.60 | 10.08 / 10.32 | extracted core | met |
+| high_bandwidth, Cpd 1.5 / 3 pF (MHz) | at least 2 | 7.89 / 8.10 | 6.46 / 6.61 | 10.08 / 10.31 | extracted core | met |
 | high_peaking, Cpd 1.5 / 3 pF (dB) | under 2 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core | met |
-| high_phase_margin, Cpd 1.5 / 3 pF (deg) | at least 55 | 85.1 / 81.6 | 91.3 / 89.5 | 75.1 / 71.0 | extracted core | met |
+| high_phase_margin, Cpd 1.5 / 3 pF (deg) | at least 55 | 85.1 / 81.6 | 91.3 / 89.4 | 75.1 / 71.0 | extracted core | met |
 | high_input_noise, Cpd 1.5 / 3 pF (nA rms) | at most 12 | 8.05 / 8.08 | 6.34 / 6.37 | 9.88 / 9.91 | extracted core | met |
-| high_offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.132 to 0.102 | -0.112 to 0.073 | -0.115 to 0.141 | extracted core | met |
-| high_supply_current (mA) | at most 0.62 | 0.600 |  |  | extracted core | met |
+| high_offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.221 to 0.098 | -0.095 to 0.078 | -0.108 to 0.160 | extracted core | met |
+| high_supply_current (mA) | at most 0.62 | 0.603 |  |  | extracted core | met |
 | range_settle (us) | at most 10 | 0.28 | 0.30 | 0.32 | extracted core | met |
-| powerdown_current (uA) | at most 1 | 0.010 |  |  | extracted core | met |
-| wake_time (us) | at most 20 | 0.45 | 0.63 | 0.45 | extracted core | met |
-| powerdown_clamp (mV) | at most 50 | 28.1 | 31.5 | 29.1 | extracted core | met |
+| powerdown_current (uA) | at most 1 | 0.049 |  |  | extracted core | met |
+| wake_time (us) | at most 20 | 1.92 | 2.03 | 1.89 | extracted core | met |
+| powerdown_clamp (mV) | at most 50 | 28.1 | 31.5 | 29.0 | extracted core | met |
 | overload_output (mV over full scale) | at least 0 | 5.0 | 5.4 | 4.5 | extracted core | met |
-| overload_recovery (us) | at most 20 | 0.42 | 0.35 | 0.46 | extracted core | met |
-| sum_leakage (nA) | at most 5 |  |  | 1.43 | schematic blocks | met |
-| model_bandwidth_high (%) | at most 10 | 1.40 | 3.61 | 1.60 | model against extracted core | met |
-| model_noise (%) | at most 10 | 0.82 | 0.83 | 0.84 | model against extracted core | met |
+| overload_recovery (us) | at most 20 | 0.54 | 0.52 | 0.61 | extracted core | met |
+| sum_leakage (nA) | at most 5 |  |  | 2.26 | schematic blocks | met |
+| overload_entry, both ranges, Cpd 1.5 and 3 pF (ns) | at most 20 | 4.66 to 8.82 | 5.04 to 12.05 | 4.60 to 8.11 | extracted core | met |
+| overload_entry_sum, lowest of 4 (V) | at least -0.3 | -0.156 | -0.136 | -0.163 | extracted core | met |
+| clamp_overshoot, highest of 4 (%) | at most 20 | 4.6 | 2.2 | 9.5 | extracted core | met |
+| overload_margin, worse range (mV) | at least 50 | 69.8 | 66.2 | 63.1 | extracted core | met |
+| wake_output, both ranges, Cpd 1.5 pF (V) | at least -0.1 | -0.032 | -0.039 | -0.023 | extracted core | met |
+| wake_sum, both ranges, Cpd 1.5 pF (V) | at least -0.3 | -0.186 | -0.205 | -0.166 | extracted core | met |
+| release_delay (us) | 1 to 2 | 1.50 | 1.63 | 1.43 | schematic | met |
+| model_bandwidth_high (%) | at most 10 | 1.39 | 3.63 | 1.60 | model against extracted core | met |
+| model_noise (%) | at most 10 | 0.81 | 0.82 | 0.84 | model against extracted core | met |
 | opamp_gain (dB) | at least 70 | 67.3 | 67.6 | 63.6 | extracted core | out of reach, pending |
 | saturation_margin (mV) | at least 30 | -3.8 | -5.4 | -91.6 | schematic | out of reach, pending |
 | bias_tail_current (uA) | 31.5 to 38.5 | 34.97 | 34.32 | 35.47 | schematic | met |
@@ -86,19 +93,21 @@ The op-amp core with its trim DAC and the second output slice (mpd_core) is draw
 | logic_hold_slack (ns) | at least 0 | 0.098 |  |  | routed, slow and fast | met |
 | mpd_core input_noise, Cpd 1.5 / 3 pF (nA rms) | at most 2.5 | 1.46 / 1.53 | 1.21 / 1.27 | 1.70 / 1.78 | extracted core alone (signoff/mpd_core.toml) | met |
 
-The low range keeps its figures with the new switches, clamp and slice on its nodes. Against the landed channel (extracted core, before the modes) the worst input noise is 1.78 nA against 1.77 nA, the worst bandwidth 2.98 MHz against 2.96 MHz, and the worst phase margin 62.5 degrees against 63.4 degrees, at fast with 3 pF. The margin lost is the off capacitance of S2 and the clamp on sum.
+The overload clamp's slew boost and the release delay cost little on the rows that the landed modes already met. Against the landed channel (the run before this change, extracted core): sum_leakage 2.26 nA at fast against 1.43 nA, input_noise 1.78 nA against 1.78 nA, phase_margin 62.4 degrees against 62.5 degrees, both at fast with 3 pF, wake_time 2.03 us against 0.63 us at worst (the 1.4 to 1.6 us release delay, by design), and overload_recovery 0.61 us against 0.46 us at worst. offset_trimmed_mean reads -0.0302 mV at slow against its -0.03 mV limit: the mismatch draws of every sample changed with the netlist, the nominal trim did not, and the model's 1000 offsets put the mean at -0.022 mV, inside the limit by 8 uV; it stands in signoff/pending until the half-step cell is re-centred.
+
+The low range keeps its figures with the new switches, clamp and slice on its nodes. Against the landed channel (extracted core, before the modes) the worst input noise is 1.78 nA against 1.77 nA, the worst bandwidth 2.98 MHz against 2.96 MHz, and the worst phase margin 62.4 degrees against 63.4 degrees, at fast with 3 pF. The margin lost is the off capacitance of S2 and the clamp on sum.
 
 mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 26624 um2 (23102 um2 before the second slice). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation. The trim logic routes with no violation in the kit's stock OpenROAD flow at a 20 ns clock, with a 5 % derate at the slow and fast Liberty corners (doc/flow.rst, doc/logic_routed.png). The six planted faults are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, Cf drawn at twice its area fails bandwidth (and moves the model's bw_mhz with it, doc/model.rst), each bit decided by its last vote instead of the majority fails logic_bench, the Kelvin gate TG3 wired to sum instead of y fails range_ratio, the DAC's bit 3 drawn onto the wrong loads fails LVS, and sum released on enable with the bias instead of after the release delay fails wake_sum (tests/faults/sum_released_with_bias.patch).
 
 The offsets are after trim unless the row says untrimmed, and fuse_offset is taken after a power-up that loads the trim code from the fuse pins with the clock stopped. The trim search now nulls the offset with the open-loop output at vdd/4, near the 0.2 V rest level, and a half-unit cell centres the residual, so the mean of the trimmed offsets lies within 0.02 mV of zero at every corner (doc/failures/trim_residual_centring.rst). The op-amp's open-loop gain is below the 70 dB that the trim budget asked for, and its load stack leaves saturation at ff and 85 C. Both rows are recorded as out of reach after three attempts each (doc/failures/opamp_saturation_margin.rst, doc/failures/opamp_open_loop_gain.rst). signoff/pending holds them and one project entry, overload_margin at the ss_hot_low crossing (42.3 mV against 50 mV, doc/crossings.rst), which holds at tt, slow and fast. With 10 nV/rtHz on vref and 100 nV/rtHz on vdd the noise stays at 2.0 nA at worst. doc/noise_vs_density.csv (`make noise-density`, fast, extracted core) gives the noise against each density.
 
-The crossing corners (ff, 85 C, 1.08 V; ss, 85 C, 1.08 V with wcs passives; ss with bcs passives; ff with wcs passives) are run by `make crossings` and `make crossings-modes` outside CI and recorded in doc/crossings.rst, the loop, trim and mode benches with the extracted core, the block and headroom benches on schematics. There every row of the modes holds, the trimmed offsets lie within 0.17 mV with their means within 0.025 mV, the phase margin is 61.8 degrees at worst, the DAC step lies from 94.4 to 114.5 nA, and saturation_margin and opamp_gain miss as at the fast corner.
+The crossing corners (ff, 85 C, 1.08 V; ss, 85 C, 1.08 V with wcs passives; ss with bcs passives; ff with wcs passives) are run by `make crossings` and `make crossings-modes` outside CI and recorded in doc/crossings.rst, the loop, trim and mode benches with the extracted core, the block and headroom benches on schematics. There every row of the modes and of the mode transients holds except overload_margin, 42.3 mV against 50 mV at ss_hot_low in the high range (in signoff/pending); the release delay spans 1.21 to 1.72 us. From the earlier `make crossings` run the trimmed offsets lie within 0.17 mV with their means within 0.025 mV, the phase margin is 61.8 degrees at worst, the DAC step lies from 94.4 to 114.5 nA, and saturation_margin and opamp_gain miss as at the fast corner.
 
-The release runs end as follows. `signoff run signoff/mpd_core.toml --release` ends with SIGNOFF PASS. `signoff run signoff/mpd_tia.toml --release` ends with SIGNOFF OPEN (not signed off): 49 of its 51 rows pass, its four planted faults are caught, and the two rows open are opamp_gain and saturation_margin, which signoff/pending lists as out of reach with their best figures. The plain `signoff run`, which `.ci/run` calls, gives the same verdicts.
+The runs of `.ci/run` end as follows. `signoff run signoff/mpd_core.toml` ends with SIGNOFF PASS. `signoff run signoff/mpd_tia.toml` ends with SIGNOFF OPEN (not signed off): 55 of its 58 spec items pass, its five planted faults are caught, and the three rows open are opamp_gain and saturation_margin, which signoff/pending lists as out of reach with their best figures, and offset_trimmed_mean at slow, listed as not met yet. The `--release` runs were not made on this change.
 
 ### CI time
 
-`.ci/run` on a fresh clone of this change, with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 17 min 8 s of wall time, with 7050 s of user and 91 s of system time, 1 h 59 min of CPU time in all. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with the two out-of-reach rows open. The two configurations run side by side, and the seven channel transients of about 10 minutes each are the longest runs. Spread over 2 cores that CPU time comes to about one hour, inside the 2 hours that CI allows.
+`.ci/run` on a fresh clone of this change, with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 22 min 50 s of wall time, with 7386 s of user and 85 s of system time, 7470 s or 2 h 4 min of CPU time in all, against 7141 s (1 h 59 min) recorded here for the landed channel, 4.6 % more. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with three rows open (opamp_gain and saturation_margin out of reach, offset_trimmed_mean at slow not met yet). The two configurations run side by side. The seven channel transients now take about 5 minutes each at a 200 ns largest step (10 minutes each at 50 ns before), and the new step and wake benches and the planted release-order fault, whose wake runs take about 3 minutes each at tt and fast, take the rest. Spread over 2 cores that CPU time comes to about 62 minutes, inside the 2 hours that CI allows.
 
 ## Use
 
