@@ -252,7 +252,7 @@ the nominal run) of each of the seeds 7, 11 and 23, and at slow with no samples 
 210, 230, 250, 270 and 290 us, five places in one 100 us clock period (250 us falls 0.1 ns before
 a rising edge of ck). A run has gone through when signoff printed the bench's figures and no row
 went unmeasured; a row missed at slow (channel_gain_typical, a row of tt) is not counted. The
-target fails if any run did not go through. Three runs of it are recorded, each with every run
+target fails if any run did not go through. Each run of it is recorded below, with every run
 that it made (doc/failures/channel_timestep_at_clock_edge.rst).
 
 .. list-table::
