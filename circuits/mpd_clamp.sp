@@ -19,8 +19,8 @@ xcb db vref tail vdd sg13_lv_pmos w=8u l=1u ng=1                $ four times xca
 xcma da da vss vss sg13_lv_nmos w=32u l=4u ng=2                  $ mirror diode, wide for weak inversion
 xcmb db db vss vss sg13_lv_nmos w=32u l=4u ng=2                  $ mirror diode
 xcna pa da vss vss sg13_lv_nmos w=32u l=4u ng=2                  $ sum side to the PMOS mirror
-xcpa pa pa vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1                  $ PMOS mirror diode, twice xcpo
-xcpo cg pa vdd vdd sg13_lv_pmos w=1u l=2u ng=1                  $ pushes the clamp gate; the half ratio undoes the NMOS mirror's gain at its large Vds
+xcpa pa pa vdd vdd sg13_lv_pmos w=1.25u l=2u ng=1              $ PMOS mirror diode, 1.25 times xcpo
+xcpo cg pa vdd vdd sg13_lv_pmos w=1u l=2u ng=1                  $ pushes the clamp gate; the 0.8 ratio takes back part of the NMOS mirror's gain at its large Vds, so the gate rests within 30 mV of vss and the 1 mA level stays inside 80 mV (doc/failures/clamp_level_mirror_gain.rst)
 xco cg db vss vss sg13_lv_nmos w=32u l=4u ng=2                   $ pulls the clamp gate; in weak inversion it holds the gate within about Ut of vss at rest
 xcp cg vss cap_cmim w=26u l=26u                                 $ about 1 pF, the dominant pole of the level loop
 xoff cg level_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1      $ holds the level path off in trim, power-down and the release wait
