@@ -1,4 +1,9 @@
 PYTHON ?= python3
+# The kit and the flow where .ci/run finds them, unless the caller sets them.
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT PDK FLOW_HOME
 CONFIG := signoff/mpd_tia.toml
 CORE_CONFIG := signoff/mpd_core.toml
 

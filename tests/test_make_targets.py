@@ -110,3 +110,15 @@ def test_missing_layout_rule_is_caught(fresh_copy, tmp_path):
     makefile.write_text(makefile.read_text().replace("channel: rtl layout", "channel: rtl"))
     text = dry_run(copy, "channel")
     assert BUILDS["layout"] not in text
+
+
+def test_layout_without_the_kit_fails(fresh_copy, tmp_path):
+    """KLayout exits 0 when its script stops, so make layout must see that no GDS was written."""
+    copy = tmp_path / "clone"
+    shutil.copytree(fresh_copy, copy)
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    run = subprocess.run(["make", "layout", "PDK_ROOT=/nokit"], cwd=copy, env=environment,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0
+    assert "wrote no build/layout/mpd_core.gds" in run.stdout + run.stderr
