@@ -37,9 +37,9 @@ cadc out 0 2p
 * The logic samples cmp on the rising edge of ck; the latch evaluates while ck is low,
 * so each decision has settled half a period before it is used.
 * The source has 100 ps edges so that both kit inverters, and with them the latch and the
-* bridge, switch within a few ps of the source's own breakpoints, where the solver's steps
-* are short. Over a 5 ns edge the steps grew past 1 ns before the switching, and such a step
-* could stop the run (doc/failures/channel_timestep_at_clock_edge.rst).
+* bridge, switch within an edge that starts at a source breakpoint, where the solver restarts
+* with short steps. Along a 5 ns edge the steps had grown to 0.7 ns, and the next one, across
+* the inverter's switching, stopped the run (doc/failures/channel_timestep_at_clock_edge.rst).
 vck ck_src 0 pulse(0 {vdd} 0 100p 100p 50u 100u)
 xck ck ck_src vdd 0 sg13g2_inv_1
 xckl ckl ck vdd 0 sg13g2_inv_1
@@ -93,6 +93,8 @@ xchan vdd 0 pd vref ibias out ckl trim_en code5 code4 code3 code2 code1 code0 cm
 + v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
+* 200 ns at most: with the latch gated and the fast edges the bench ran through on every seed and
+* start time tried at 100 and 200 ns with the same figures (doc/benches.rst).
 tran 200n 3m 0 200n
 
 * CODE
