@@ -107,7 +107,7 @@ The runs of `.ci/run` end as follows. `signoff run signoff/mpd_core.toml` ends w
 
 ### CI time
 
-`.ci/run` on a fresh clone of this change, with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 22 min 50 s of wall time, with 7386 s of user and 85 s of system time, 7470 s or 2 h 4 min of CPU time in all, against 7141 s (1 h 59 min) recorded here for the landed channel, 4.6 % more. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with three rows open (opamp_gain and saturation_margin out of reach, offset_trimmed_mean at slow not met yet). The two configurations run side by side. The seven channel transients now take about 5 minutes each at a 200 ns largest step (10 minutes each at 50 ns before), and the new step and wake benches and the planted release-order fault, whose wake runs take about 3 minutes each at tt and fast, take the rest. Spread over 2 cores that CPU time comes to about 62 minutes, inside the 2 hours that CI allows.
+`.ci/run` on a fresh clone of this change (commit a78ce38; the commits after it change only the README), with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 24 min 26 s of wall time, with 7950 s of user and 87 s of system time, 8037 s or 2 h 14 min of CPU time in all, against 7141 s (1 h 59 min) recorded here for the landed channel: 12.5 % more, over the 10 % that this change was allowed. An earlier run of the same benches (commit 1f7270e, which the results table records) took 22 min 50 s and 7470 s (4.6 % more), so the two runs differ by 7 % on this machine with no change in what they simulate. Both ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with three rows open (opamp_gain and saturation_margin out of reach, offset_trimmed_mean at slow not met yet). The two configurations run side by side. The seven channel transients take about 5 minutes each at a 200 ns largest step (10 minutes each at 50 ns before), and the new step and wake benches and the planted release-order fault, whose wake runs take about 3 minutes each at tt and fast, take most of the rest. Spread over 2 cores that CPU time comes to about 67 minutes, inside the 2 hours that CI allows.
 
 ## Use
 
