@@ -12,18 +12,18 @@ vck ckin 0 pulse({vdd} 0 20u 5n 5n 50u 100u 7)
 xinv clk ckin vdl 0 sg13g2_inv_1
 
 * INPUTS
-* inp steps -10, +10, -10, +1, -1, +1, -1 mV about the trim reference (vdd/4), one value
+* inp steps -10, +10, -10, +1, -1, +1, -1 mV about the trim reference (vref), one value
 * for each evaluation. vofs is zero here and is moved by the offset search.
-vmid mid 0 {vdd/4}
+vmid mid 0 {vref}
 vofs mid_ofs mid dc 0
 vstep src_p mid_ofs pwl(0 -10m 95u -10m 96u 10m 195u 10m 196u -10m 295u -10m 296u 1m
 + 395u 1m 396u -1m 495u -1m 496u 1m 595u 1m 596u -1m)
 
 * The op-amp output is taken as 50 kOhm open loop with the ADC's 2 pF.
-* The reference is the Thevenin view of mpd_midrail, 150 kOhm and 4 pF.
+* The reference is the Thevenin view of mpd_midrail, 200 kOhm and 4 pF.
 rsp src_p inp 50k
 cadc inp 0 2p
-rsn mid inn 150k
+rsn mid inn 200k
 cmid inn 0 4p
 
 xdut vdd 0 clk inp inn q mpd_latch

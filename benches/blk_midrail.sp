@@ -1,11 +1,14 @@
-blk_midrail: trim reference (vdd/4) settling into the trim latch
+blk_midrail: trim reference (vref) settling into the trim latch
 .include circuits/mpd_midrail.sp
 .include circuits/mpd_latch.sp
 .option method=gear reltol=1e-4
 
-* SUPPLY
+* SUPPLY AND REFERENCE
+* vref comes through 100 Ohm, as in the channel benches.
 vsup vdd 0 {vdd}
 vblock vdd vdd_blk 0
+vrs vref_src 0 {vref}
+rrs vref_src vref 100
 
 * ENABLE THROUGH A KIT BUFFER
 ven en_src 0 pulse(0 {vdd} 20u 5n 5n 1 2)
@@ -13,7 +16,7 @@ ren en_src en_in 1k
 xbuf en en_in vdd 0 sg13g2_buf_1
 
 * DEVICE UNDER TEST
-xdut vdd_blk 0 en mid mpd_midrail
+xdut vdd_blk 0 en vref mid mpd_midrail
 
 * LATCH LOAD, CLOCKED AT 10 KHZ
 * The latch clock runs through the whole settling window so that its kickback
@@ -21,13 +24,13 @@ xdut vdd_blk 0 en mid mpd_midrail
 vclk clk_src 0 pulse({vdd} 0 25u 5n 5n 50u 100u)
 rclk clk_src clk_in 1k
 xclkinv clk clk_in vdd 0 sg13g2_inv_1
-vinp inp_src 0 {vdd/4}
+vinp inp_src 0 {vref}
 rinp inp_src inp 1k
 xlatch vdd 0 clk inp mid q mpd_latch
 
 .control
 tran 20n 140u
-let target = v(vdd)/4
+let target = v(vref)
 let err = v(mid) - target
 meas tran idd_off_a avg i(vblock) from=10u to=19u
 meas tran idd_on_a avg i(vblock) from=110u to=120u

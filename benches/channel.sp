@@ -94,7 +94,8 @@ xchan vdd 0 pd vref ibias out ckl trim_en code5 code4 code3 code2 code1 code0 cm
 
 .control
 * 200 ns at most: with the latch gated and the fast edges the bench ran through on every seed and
-* start time tried at 100 and 200 ns with the same figures (doc/benches.rst).
+* start time tried at 100 and 200 ns with the same figures. At 500 ns and 1 us the nominal tt run
+* stopped at the clock edge of 2.000 ms, and at 1 us one start time at slow as well (doc/benches.rst).
 tran 200n 3m 0 200n
 
 * CODE

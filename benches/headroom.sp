@@ -52,7 +52,7 @@ xamp vdd 0 vref sg out ld_a ld_b vbp high highb mpd_opamp
 xdac vdd 0 ld_a ld_b vbp code5 code4 code3 code2 code1 code0 trim_en mpd_trim_dac
 xfb out pd y 0 high mpd_feedback
 xclamp vdd 0 pd out vref vbp clamp_off level_off powerdown hold release mpd_clamp
-xmid vdd 0 trim_en mid mpd_midrail
+xmid vdd 0 trim_en vref mid mpd_midrail
 xlatch vdd 0 latch_clk out mid cmp mpd_latch
 xwp pd 0 cparasitic c=30f
 xwg sg 0 cparasitic c=15f

@@ -60,7 +60,7 @@ xkel y sg_tg high highb vdd 0 mpd_tgate
 xcore vdd 0 vref_in sg out vbp code5 code4 code3 code2 code1 code0 trim_en high highb mpd_core
 xfb out pd y 0 high mpd_feedback
 xclamp vdd 0 pd out vref_in vbp clamp_off level_off powerdown hold release mpd_clamp
-xmid vdd 0 trim_en mid mpd_midrail
+xmid vdd 0 trim_en vref_in mid mpd_midrail
 xlatch vdd 0 latch_clk out mid cmp mpd_latch
 xwp pd 0 cparasitic c=30f
 xwg sg 0 cparasitic c=15f

@@ -132,7 +132,7 @@ vsup vdd 0 {{vdd}}
 vref vref_in 0 {{vref}}
 vlow low 0 0
 vhigh code_high 0 {{vdd}}
-xmid vdd 0 low mid mpd_midrail
+xmid vdd 0 low vref_in mid mpd_midrail
 iib vdd ibias {{ibias}}
 xbias vdd 0 ibias vbp code_high low mpd_bias
 
@@ -214,8 +214,10 @@ vlatch vdd 0 {{vdd}}
 vlogic vdl 0 {{vdd}}
 
 * CLOCK
-* A 2 us period, evaluating while clk is high. Each evaluation takes a new input.
-vck ckin 0 pulse({{vdd}} 0 1u 5n 5n 1u 2u)
+* A 5 us period, evaluating while clk is high. Each evaluation takes a new input.
+* With its inputs at vref (0.2 V) the latch takes up to 1.4 us to decide at slow,
+* and within a 1 us evaluation the run stopped on the falling clock edge.
+vck ckin 0 pulse({{vdd}} 0 2.5u 5n 5n 2.5u 5u)
 xinv clk ckin vdl 0 sg13g2_inv_1
 
 * INPUTS
@@ -225,7 +227,7 @@ vmid mid 0 {level}
 vstair src_p mid pwl({stair})
 rsp src_p inp 50k
 cadc inp 0 2p
-rsn mid inn 150k
+rsn mid inn 200k
 cmid inn 0 4p
 
 xdut vdd 0 clk inp inn q mpd_latch
@@ -243,7 +245,7 @@ wrdata latch_q.txt v(q)
 STAIR_LOW = -8e-3
 STAIR_STEP = 0.25e-3
 STAIR_COUNT = 65
-LATCH_PERIOD = 2e-6
+LATCH_PERIOD = 5e-6
 LATCH_BAND = 1e-3
 
 
@@ -459,9 +461,13 @@ def input_at(inputs, outputs, level):
 
 
 def output_shift(inputs, outputs, rest, target):
-    """Input step that moves the open-loop output from rest up to target."""
+    """Input step that moves the open-loop output from rest to target, negative below rest.
+
+    The model reads it only where target lies 10 mV or more from rest, and there
+    its sign must be that of target - rest.
+    """
     shift = input_at(inputs, outputs, rest) - input_at(inputs, outputs, target)
-    if shift <= 0:
+    if abs(target - rest) >= 10e-3 and shift * (target - rest) <= 0:
         raise ValueError(f"open-loop output reaches {target} V before {rest} V")
     return shift
 

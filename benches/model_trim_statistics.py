@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the trim bench's 30 mismatch samples of each corner on the extracted core
 # (signoff sim signoff/mpd_tia.toml trim --corner C --samples 30).
 # Each corner is centred on its own code-32 offset from the model bench.
-UNTRIMMED_SIGMA = {"tt": 0.312e-3, "slow": 0.316e-3, "fast": 0.304e-3}
+UNTRIMMED_SIGMA = {"tt": 0.271e-3, "slow": 0.271e-3, "fast": 0.265e-3}
 SEEDS = {"tt": 11, "slow": 12, "fast": 13}
 
 

@@ -136,6 +136,12 @@ def build_deck(header, netlist, vdd, vref, ibias, idark, cpd, drift):
         f".include {ROOT}/circuits/mpd_channel.sp",
         circuit,
         ".control",
+        # Every op of this deck failed its first Newton run from the zero start and
+        # ended by gmin stepping, so the first run is left out (same figures within
+        # 10 nV, a fifth less time). On a few mismatch samples an op failed every
+        # stepping and then the transient op at its 100 ns default step; 10 ns steps
+        # over 200 us carry those through (doc/failures/trim_op_convergence.rst).
+        "optran 0 1 1 10n 200u 0",
         control(vdd, drift),
         ".endc",
         ".end",

@@ -29,7 +29,7 @@ xfb out pd y vss high mpd_feedback
 xclamp vdd vss pd out vref vbp clamp_off level_off powerdown hold release mpd_clamp
 
 * TRIM READOUT
-xmid vdd vss trim_en mid mpd_midrail
+xmid vdd vss trim_en vref mid mpd_midrail
 xlatch vdd vss latch_clk out mid cmp mpd_latch
 
 * WIRE LOADS

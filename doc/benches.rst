@@ -222,12 +222,20 @@ Trim (benches/trim.py)
 
 One ngspice run a sample. The untrimmed offset and the DAC's reach are read in closed loop at
 codes 32, 0 and 63, then the search runs in the control block: each bit is kept while the
-open-loop output stays below the trim reference (vdd/4) at an operating point. The trimmed offset is read in
-closed loop as V(sum) - V(vref), and once more with high_range raised
-(``offset_trimmed_high_mv``). Note that this search decides each bit by an operating-point
-comparison of out with mid, not by the latch's timed votes. The latch's 0.2 to 1.7 mV of offset over
-an open-loop gain near 2000 moves the trip point by about 1 uV at the input, so the difference
-is far below a step. Only channel_offset and fuse_offset use the latch and the logic.
+open-loop output stays below the trim reference (vref, through mpd_midrail) at an operating
+point. The trimmed offset is read in closed loop as V(sum) - V(vref), and once more with
+high_range raised (``offset_trimmed_high_mv``). Note that this search decides each bit by an
+operating-point comparison of out with mid, not by the latch's timed votes. The latch's -0.05
+to 0.8 mV of offset over an open-loop gain near 2000 moves the trip point by under 1 uV at the
+input, so the difference is far below a step. Only channel_offset and fuse_offset use the latch
+and the logic.
+
+Every op of the deck failed its first Newton run from the zero start, so the deck leaves that
+run out (``optran 0 1 1 10n 200u 0``): gmin stepping, then source stepping, then a transient op
+with 10 ns steps over 200 us. On three mismatch samples in trial runs an op had failed every
+stepping and the default transient op, and the sample's figures went missing; with these
+settings all 300 decks of a 100-sample run at tt, slow and fast went through
+(doc/failures/trim_op_convergence.rst).
 
 Headroom (benches/headroom.sp)
 ------------------------------
@@ -274,9 +282,19 @@ that it made (doc/failures/channel_timestep_at_clock_edge.rst).
    * - as above with chgtol 1e-16 in the whole configuration (a trial, not kept)
      - 9 of 9 through
      - 5 of 5 through
-   * - the third row with a 200 ns largest step (the tree as it stands)
+   * - the third row with a 200 ns largest step (the tree of the mode transients)
      - 9 of 9 through
      - 5 of 5 through
+   * - a 1 us largest step, trim reference at vref (a trial, not kept)
+     - 6 of 9 through: the nominal run, which the three seeds share, stopped at 2.000 ms
+       with "Timestep too small"; the six samples went through, codes 28 to 30
+     - 4 of 5 through; at 250 us the run stopped at 0.700 ms with "Timestep too small"
+   * - a 500 ns largest step, trim reference at vref (a trial, not kept)
+     - 6 of 9 through: the nominal run stopped at 2.000 ms as at 1 us
+     - 5 of 5 through
+   * - a 200 ns largest step, trim reference at vref (the tree as it stands)
+     - ROB200_TT
+     - ROB200_SLOW
 
 On the tree as it stands (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 9.7 min of wall
 time and 45.6 min of CPU for its 14 runs, against 70.1 min at 100 ns and 98.5 min in the trial

@@ -74,44 +74,46 @@ The worst on-resistance at 0.2 V is 310 Ohm (ss, 1.08 V, 85 C), against the
 500 Ohm budgeted for the noise. ron_high_ohm is at 1.0 V, where the NMOS half
 is nearly off.
 
-Trim reference divider (mpd_midrail)
-------------------------------------
+Trim reference (mpd_midrail)
+----------------------------
 
-The block keeps its first name, but it now divides the supply to a quarter
-rather than a half, so that the trim search nulls the offset with the op-amp's
-output near its 0.2 V rest level (doc/design.rst, Trim). Four rppd units of
-about 200 kOhm, three above mid and one below, draw about 1.5 uA only while en
-is high, through a PMOS switch above and an NMOS switch below. A kit inverter
-inside makes enb. While disabled, a small NMOS pulls mid to vss, which keeps
-the latch input defined. Four cap_cmim units of 26 um x 26 um decouple mid,
-one to vdd and three to vss, so that mid follows vdd/4 above the divider's
-corner as well.
+The block keeps its first name, but it no longer divides the supply: it
+passes vref, the level at which the channel's output rests, to the latch's
+reference input, so that the trim search nulls the offset with the op-amp's
+output where it rests at every corner and supply (doc/design.rst, Trim). It
+divided vdd by two and then by four before; a reference that follows vdd
+left a shift that differed from corner to corner
+(doc/failures/trim_mean_after_netlist_change.rst). An NMOS switch (1 um /
+0.5 um, a few kOhm at 0.2 V) closes while en is high, and one rppd unit of
+about 200 kOhm with four cap_cmim units of 26 um x 26 um to vss filters the
+latch's kickback, a 0.8 us time constant. A kit inverter inside makes enb.
+While disabled, a small NMOS pulls mid to vss, which keeps the latch input
+defined; the switch is then open, so vref carries only its leakage. The
+block draws no current from vdd but its inverter's leakage.
 
-The switches are 1 um long to hold the off leakage of the PMOS down. The NMOS
-is 5.4 um wide against 8 um of PMOS, for a third of the PMOS's on-resistance,
-so that the ratio stays at one quarter.
-
-In blk_midrail, en rises at 20 us through a kit buffer, and the trim latch
-(mpd_latch) is clocked at 10 kHz throughout with mid on its inn input and
-vdd/4 on inp. The error is read just before an evaluating edge, 99 us after
-en rose.
+In blk_midrail, en rises at 20 us through a kit buffer, vref comes through
+100 Ohm, and the trim latch (mpd_latch) is clocked at 10 kHz throughout with
+mid on its inn input and vref on inp. The error is read just before an
+evaluating edge, 99 us after en rose.
 
 ================ ======= ======= =======
 Figure           tt      slow    fast
 ================ ======= ======= =======
-mid_err_mv       -0.04   -0.10   -0.44
-settle_us        3.5     4.1     3.2
-kick_mv          2.0     0.8     4.6
-idd_on_ua        1.55    1.28    1.88
-idd_off_na       0.20    0.02    4.04
+mid_err_mv       -0.01   0.00    -0.62
+settle_us        4.3     5.6     4.2
+kick_mv          1.0     0.3     2.6
+idd_on_ua        0.00    0.00    0.00
+idd_off_na       0.18    0.01    2.78
 ================ ======= ======= =======
 
-These are from ``signoff sim signoff/mpd_tia.toml blk_midrail --corner C``
-on the schematic, and the crossing corners are in doc/crossings.rst.
-settle_us is the time to come within 1 mV of vdd/4. kick_mv is the largest
-excursion after a latch edge, which decays within about 2 us. This error only
+These are from ``signoff sim signoff/mpd_tia.toml blk_midrail --corner
+tt,slow,fast`` on the schematic. The crossing corners in doc/crossings.rst
+were run with the divider at vdd/4 and have not been run again.
+settle_us is the time to come within 1 mV of vref. kick_mv is the largest
+excursion after a latch edge. At fast, 85 C, the leakage of the pull-down
+through the 200 kOhm resistor holds mid 0.62 mV below vref. Either error only
 shifts the trim search's trip point at the op-amp output, so it reaches the
-input divided by the open-loop gain.
+input divided by the open-loop gain (under 0.5 uV).
 
 Trim DAC (mpd_trim_dac)
 -----------------------
@@ -119,11 +121,12 @@ Trim DAC (mpd_trim_dac)
 The DAC is 64 copies of one unit cell. Each cell is a PMOS current source from
 vbp (0.5 um / 8.13 um) with two PMOS steering switches (0.5 um / 0.3 um) to its
 two outputs. Bit k has 2^k cells, steered to ld_a while the bit is high and to
-ld_b while it is low. The half-step cell is two unit sources in series, half
-a unit of current, and steers into ld_b while half is high and into vss
-otherwise. It has been a whole unit into ld_b and a whole unit into ld_a
-before (doc/failures/trim_half_step_sign.rst,
-doc/failures/trim_residual_centring.rst). Kit inverters (sg13g2_inv_1) inside the DAC make the
+ld_b while it is low. The half-step cell is one more unit cell, which steers
+into ld_b while half is high and into vss otherwise. A code step moves two
+unit currents from one side to the other, so one unit is half a step. It has
+been a whole unit into ld_a and two unit sources in series into ld_b before
+(doc/failures/trim_half_step_sign.rst, doc/failures/trim_residual_centring.rst,
+doc/failures/trim_mean_after_netlist_change.rst). Kit inverters (sg13g2_inv_1) inside the DAC make the
 complements. The netlist is generated by scripts/gen_trim_dac.py. The unit length sets
 54 nA at tt. It was first 8.45 um (52 nA at tt), which left the step at 90.8 nA
 against the row's 94 nA at ss, 85 C and 1.08 V. The process spread of the unit

@@ -2,7 +2,7 @@ StrongARM latch and trim logic
 ==============================
 
 The latch (mpd_latch) reads the open-loop op-amp output against the trim
-reference (vdd/4, mpd_midrail) during trim, and the trim logic (mpd_trim_sar) turns its decisions into the
+reference (vref, through mpd_midrail) during trim, and the trim logic (mpd_trim_sar) turns its decisions into the
 six-bit DAC code. Every figure below comes from the schematic, with
 `signoff sim signoff/mpd_tia.toml BENCH` on the named testbench at the named corner. The corners are tt
 (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V,
@@ -39,7 +39,7 @@ xs, xr      sg13g2_nand2_1 SR output latch
 The testbench benches/blk_latch.sp clocks the latch from a 10 kHz pulse
 source with 5 ns edges through a kit inverter. The op-amp output is taken as
 50 kOhm open loop with the ADC's 2 pF, and the reference as the Thevenin
-view of mpd_midrail (150 kOhm, 4 pF) at vdd/4. Seven evaluations step inp by
+view of mpd_midrail (200 kOhm, 4 pF) at vref. Seven evaluations step inp by
 -10, +10, -10, +1, -1, +1 and -1 mV about the reference. A bisection of 12 single evaluations
 then finds the input offset, and two more evaluations are taken 1 mV either
 side of it. The idle current is read from a transient with the clock stopped
@@ -49,34 +49,31 @@ in each phase.
 Figure (blk_latch)                  tt       slow     fast
 =================================== ======== ======== ========
 decision at +10 / -10 mV            1 / 0    1 / 0    1 / 0
-decision at +1 / -1 mV              1 / 0    1 / 0    0 / 0
+decision at +1 / -1 mV              1 / 0    1 / 0    1 / 0
 decision at trip point +1 / -1 mV   1 / 0    1 / 0    1 / 0
-delay at +10 / -10 mV (ns)          3.5/3.9  29/39    see below
-offset_mv                           0.98     0.25     1.71
-kickback_mv (common mode)           3.6      1.1      7.0
-kickback_diff_mv                    2.0      0.6      3.7
+delay at +10 / -10 mV (ns)          18/21    388/568  5.7/6.4
+offset_mv                           0.63     -0.05    0.80
+kickback_mv (common mode)           1.4      0.3      3.2
+kickback_diff_mv                    0.7      0.2      1.6
 idle current, evaluate (nA)         1.00     0.05     45.0
-idle current, reset (nA)            0.69     0.02     36.3
+idle current, reset (nA)            0.66     0.02     34.4
 =================================== ======== ======== ========
 
-These figures are with the reference at vdd/4 (``signoff sim
-signoff/mpd_tia.toml blk_latch --corner C``, schematic). The input pair then
-sits near 0.3 V and runs near or below threshold, which slows the decision
-at slow to some 40 ns, still far inside the half period of 50 us, and halves
-the kickback. At fast the decision on the rising input comes before the
-clock edge has crossed vdd/2, so the bench's delay measure finds the next
-edge and prints 100002 ns. That figure is in no row. The model bench also
-found that at slow, with the pair near 0.27 V, the decisions within about
-0.25 mV of the trip point are not monotonic in the input. Referred to the
-op-amp's input through its open-loop gain that is near 0.1 uV, far below a
-trim step. The earlier figures at
-mid-rail were an offset of 2.46, 1.88 and 3.09 mV and a common-mode kickback
-of 13.9, 8.7 and 19.5 mV.
+These figures are with the reference at vref, 0.2 V (``signoff sim
+signoff/mpd_tia.toml blk_latch --corner tt,slow,fast``, schematic). The input
+pair then runs below threshold, which slows the decision at slow to some
+0.6 us, still far inside the half period of 50 us, and shrinks the kickback
+and the offset. With the reference at vdd/4 the offset was 0.98, 0.25 and
+1.71 mV, the delay at +10 mV 3.5 and 29 ns at tt and slow, and the common-mode
+kickback 3.6, 1.1 and 7.0 mV; at mid-rail the offset was 2.46, 1.88 and 3.09
+mV and the kickback 13.9, 8.7 and 19.5 mV. Referred to the op-amp's input
+through its open-loop gain, the latch's offset is under 1 uV, far below a
+trim step.
 
-The offset without mismatch (0.2 to 1.7 mV) is a dynamic offset. The kick from
+The offset without mismatch (-0.05 to 0.8 mV) is a dynamic offset. The kick from
 the tail lands on 2 pF at inp and on 4 pF at inn, so inp dips further at the
-moment of decision. This is why the fixed +1 mV input reads 0 at fast. It is
-a fixed shift of the trip point, and the decisions 1 mV either side of the
+moment of decision; with the reference at vdd/4 this made the fixed +1 mV
+input read 0 at fast. It is a fixed shift of the trip point, and the decisions 1 mV either side of the
 measured trip point are correct in every run. Ten samples at tt
 (``--samples 10``, with the reference at mid-rail) gave a mean offset of
 2.6 mV with a sigma of 3.5 mV, and every sample decided correctly 1 mV either

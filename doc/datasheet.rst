@@ -97,7 +97,7 @@ those that every channel testbench applies (doc/benches.rst).
      - kit buffers (sg13g2_buf_1)
    * - cmp
      - output
-     - CMOS, the latch's decision of out against the trim reference (vdd/4)
+     - CMOS, the latch's decision of out against the trim reference (vref)
      - input of the trim logic
    * - high_range
      - input
@@ -631,19 +631,20 @@ netlists differ, so only the ranges compare.
      - -5.4
      - -91.6
 
-Three rows are not met. The op-amp's open-loop gain is 63.6 dB at fast against
+Two rows are not met. The op-amp's open-loop gain is 63.6 dB at fast against
 70 dB, and its load stack leaves saturation at ff and 85 C (-91.6 mV). Both are
 recorded as out of reach after three attempts each
 (doc/failures/opamp_open_loop_gain.rst,
 doc/failures/opamp_saturation_margin.rst). The trim search nulls the offset
-with the open-loop output at vdd/4, near the rest level, and the DAC's
-half-step cell centres what the low gain leaves, so every trimmed sample
-holds the 0.4 mV limit. The mean of the 30 trimmed samples, though, reads
--0.0302 mV at slow against -0.03 mV (offset_trimmed_mean): the channel's
-netlist gained devices before the core in this change, so every sample's
-mismatch draw changed, and the model's 1000 offsets put the mean itself at
--0.022 mV at tt and slow, 8 uV inside the limit. The row stands in
-signoff/pending; re-centring the half-step cell would fix it. The trim
+with the open-loop output at vref, where the channel rests, so the low gain
+leaves no shift, and the DAC's half-step cell, one unit cell, centres the
+truncating search. Every trimmed sample holds the 0.4 mV limit, and the mean
+of the 30 trimmed samples is -0.006, -0.024 and +0.018 mV at tt, slow and
+fast (offset_trimmed_mean). That mean is itself a random figure, with a
+standard deviation of 0.010 to 0.015 mV over draws of 30; over 100 samples
+its centre is +0.002, -0.012 and +0.013 mV, from a run that took its
+reference from vref directly (doc/failures/trim_mean_after_netlist_change.rst).
+The trim
 range is the distance from zero offset to the nearer end of the DAC's reach,
 so a positive figure means the untrimmed offset lies inside the range.
 
@@ -860,8 +861,8 @@ At test:
    is the untrimmed offset.
 #. Raise start for one rising clk edge, and lower it before the search ends.
    trim_en rises at that edge. The sensing gate moves to vref, the loop
-   opens, and the trim reference (vdd/4) turns on (it settles within 4.2 us at
-   every corner and crossing, the midrail_settle row).
+   opens, and the trim reference (vref, through mpd_midrail) turns on (it
+   settles within 5.6 us at tt, slow and fast, the midrail_settle row).
 #. Wait 24 clock edges from the start edge, 2.4 ms at 10 kHz. Each bit takes
    four edges, a settling edge and three vote edges, and the majority of the
    three votes decides it. The edge of the last vote also sets the next bit's

@@ -7,7 +7,7 @@ the photocurrent flows out of it through Rf (25 kOhm rppd) so that the output
 is 0.2 V + Rf x Ipd. Cf (2 pF cap_cmim) across Rf sets the bandwidth. The
 op-amp senses the summing node through a transmission gate. For trim a second
 gate moves the sensing gate to vref, the loop opens, a StrongARM latch reads
-the output against a quarter of vdd, and the logic searches the 6-bit code of a
+the output against vref, its rest level, and the logic searches the 6-bit code of a
 current DAC that injects into the first-stage loads. The latch's clock is gated
 with trim_en in mpd_modes, so it decides only during a search: outside it the
 trim reference is off, the latch would decide each period with one input
@@ -218,17 +218,20 @@ unit to spare on the ld_a side, +0.5 LSB, so the codes span -31.5 to +31.5
 LSB (about +-7.9 mV at tt).
 
 The search nulls the offset with the open-loop output at the latch's
-reference, while the channel rests at 0.2 V, so the offset at rest differs by
-(Vref_latch - 0.2 V)/A0. With 63 to 68 dB of gain and the reference at
-mid-rail, as first built, that was 0.7 to 1.0 of a step, and different in
-steps at each corner, so no fixed half-step correction could centre the
-residual at all three. The reference is now a quarter of vdd (mpd_midrail,
-three rppd units over one), which cuts the shift to a third, and the
-half-step cell is two unit sources in series steered into ld_b while trim_en
-is high. The sign-only search truncates, and that half unit, found by trim
-runs of 30 samples at each corner, centres what is left. The steps that led
-here, with each one's mean and worst sample, are in
-doc/failures/trim_residual_centring.rst and doc/failures/trim_half_step_sign.rst.
+reference, while the channel rests at vref (0.2 V), so the offset at rest
+differs by (Vref_latch - 0.2 V)/A0. With 63 to 68 dB of gain and the
+reference at mid-rail, as first built, that was 0.7 to 1.0 of a step, and at
+a quarter of vdd, as built next, 43 uV at tt, 29 uV at slow (1.08 V) and 104
+uV at fast (1.32 V). A reference that divides vdd follows the supply while
+the rest level follows vref, so the shift differs from corner to corner and
+no fixed half step centres all three. The reference is now vref itself,
+switched and filtered in mpd_midrail, so the shift is gone at every corner
+and supply. The sign-only search truncates, which leaves the residual half a
+step low, and a code step moves two unit currents, so the half-step cell is
+one unit steered into ld_b while trim_en is high. The steps that led here,
+with each one's mean, are in doc/failures/trim_residual_centring.rst,
+doc/failures/trim_half_step_sign.rst and
+doc/failures/trim_mean_after_netlist_change.rst.
 
 .. list-table:: Trimmed offset over 30 samples, mV (sim trim --samples 30, schematic)
    :header-rows: 1

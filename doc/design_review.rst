@@ -292,10 +292,14 @@ Findings
      - The trimmed offsets are not centred: their mean is -0.114 mV at tt.
      - minor
      - The trim reference moved to vdd/4, near the rest level, and the
-       half-step cell became half a unit into ld_b. The means are -0.003,
-       -0.013 and +0.017 mV at tt, slow and fast on the extracted core, and
-       within 0.025 mV at the crossings. The worst sample is 0.139 mV
-       (doc/failures/trim_residual_centring.rst).
+       half-step cell became half a unit into ld_b (means -0.003, -0.013 and
+       +0.017 mV at tt, slow and fast, doc/failures/trim_residual_centring.rst).
+       A reference that divides vdd still left a shift that differs with the
+       supply, and a new draw missed at slow, so the reference is now vref
+       itself, filtered in mpd_midrail, and the half-step cell one unit into
+       ld_b: -0.006, -0.024 and +0.018 mV over 30 samples, centres of +0.002,
+       -0.012 and +0.013 mV over 100
+       (doc/failures/trim_mean_after_netlist_change.rst).
      - offset_trimmed_mean, offset_trimmed
    * - E7
      - The model's output has no rail, 25 V at 1 mA.

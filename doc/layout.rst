@@ -105,15 +105,12 @@ other, so every mirrored pair holds one current source of each current direction
 full dummy cells closes both ends of the rows, and a row of current-source dummies lies beyond
 the outer tie strips. Every dummy has all its terminals on vdd, so LVS drops it.
 
-The half-step cell (mpd_trim_dac_half) has two unit sources in series, which give half a unit
-with the array's own device. Its switches and its lower source xmu1 take the half-step place of
-the central pair in the upper row. The upper source xmu0 takes the current-source dummy place
-beyond that row's tie strip, in the same column, so the cell costs no area and the bit cells
-and the other dummies keep their places. xmu1 is not tied to the strip. A Metal2 line runs from
-its top end across the strip to the far end of xmu0 (node stack), and a second one takes the
-gate of xmu0 to the row's vbp track. The cell steers into ld_b while half is high and into vss
-otherwise. Its matching does not matter, because an error in the half step only shifts every
-trimmed offset by the same amount.
+The half-step cell is one unit cell like those of the bits, with its outputs on vss and ld_b
+and its gates on half and its complement. It takes the half-step place of the central pair, and
+its matching does not matter, because an error in the half step only shifts every trimmed offset
+by the same amount. It was two unit sources in series until the trim reference became vref
+(doc/failures/trim_mean_after_netlist_change.rst); the upper source then stood in the dummy
+place beyond the row's tie strip, which is a dummy again.
 
 An ntap1 ring closes the n-well, and a ptap1 ring at vss surrounds the block. The seven kit
 inverters (sg13g2_inv_1, read from the kit's standard-cell GDS) sit in the lower right corner
@@ -175,17 +172,17 @@ mpd_opamp alone, drc, lvs, pex            DRC 0 errors, LVS match (20 devices), 
                                           with the second slice
 mpd_trim_dac alone, drc, lvs, pex         DRC 0 errors, LVS match (206 devices, 12 ports),
                                           6298 um2, with the first 8.45 um unit
-``signoff run signoff/mpd_core.toml``     SIGNOFF PASS: DRC 0 errors, LVS match (227
-                                          devices, 15 ports), pex 1259 fF of wiring,
+``signoff run signoff/mpd_core.toml``     SIGNOFF PASS: DRC 0 errors, LVS match (226
+                                          devices, 15 ports), pex 1255 fF of wiring,
                                           input_noise at most 1.78 nA rms (extracted),
                                           26624 um2, fault_layout caught by LVS, with
-                                          the series half-step cell
+                                          the half-step cell as one unit cell
 ========================================= ====================================================
 
 signoff does not run antenna rules, so we ran the kit's antenna deck on its own with
 ``python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 --path=build/layout/mpd_core.gds --topcell=mpd_core --antenna_only`` on the core with the
-series half-step cell, which reports no violations. Density rules were not run.
+half-step cell as one unit cell, which reports no violations. Density rules were not run.
 
 The extraction gives more wiring capacitance than the schematic's old wire loads. The table
 sums every capacitor on each net in the extracted netlists of the op-amp alone and of mpd_core.

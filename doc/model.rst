@@ -80,19 +80,25 @@ The offset follows the DAC as drawn. Code 63 raises it and code 0 lowers it:
     Vos = vos0 + lsb (code - 32), plus half_step while trim_en is high
 
 where vos0 is the closed-loop offset V(sum) - V(vref) at code 32. The search
-compares the open-loop output with the trim reference (trim_level, vdd/4 in
-the present mpd_midrail) while the channel rests at 0.2 V, so the input
-offset's shift with the output level decides where it nulls. The term g u
-carries that shift, with
+compares the open-loop output with the trim reference (trim_level, vref
+through the present mpd_midrail) while the channel rests at vref, so the
+input offset's shift with the output level decides where it nulls. The term
+g u carries that shift. With k the input per volt of output from vref to the
+reference,
 
-    g = vos_trip / (trim_level - vref - vos_trip) - 1/a0
+    k = vos_trip / (trim_level - vref)   where the two lie 10 mV or more apart
+    k = 1/a0                             where they lie closer
+
+    g = k / (1 - k) - 1/a0
 
 so that in trim the output reaches trim_level at exactly Vos = vos_trip, the
 transistors' shift from rest to the reference, while a0 stays the
 small-signal gain. A linear a0 alone would put the null at
 (trim_level - vref)/a0. With the reference at mid-rail, as first drawn, that
 was 0.04 mV too high at tt, because the gain rises toward mid-rail
-(doc/failures/model_mid_rail_shift.rst).
+(doc/failures/model_mid_rail_shift.rst). With the reference at vref the two
+lie within 1 mV (0.62 mV at fast), vos_trip is a few nanovolts and g is
+nearly zero.
 
 The output and the first stage are held between 0 V and the range's top
 swing (out_max, or out_max_high in the high range), and the summing node at or
@@ -359,7 +365,10 @@ Results
 ``signoff sim signoff/mpd_tia.toml model --corner C``, one corner at a time,
 on the working tree with the overload clamp's slew boost and the release
 delay in, the trim reference at vdd/4 and the half-step cell of 0.56 of a
-unit. mpd_core is extracted by Magic and the other cells are on their
+unit. These results were not run again after the trim reference became vref
+and the half-step cell one unit; the parameter file benches/channel_rn_tt.params
+was (``signoff sim signoff/mpd_tia.toml model --corner tt``), and with it one
+test of the model misses (signoff/pending, tests:model_rail_chatter). mpd_core is extracted by Magic and the other cells are on their
 schematics. signoff's line says "on the schematic" for these runs, while the
 run's cells.spice holds mpd_core "extracted by Magic". Every figure marked
 "model" comes from a simulation of the model in Icarus.

@@ -510,12 +510,6 @@ DAC_CELLS = {
         "xma": ("out_a gate_a src vdd", DAC_SWITCH),
         "xmb": ("out_b gate_b src vdd", DAC_SWITCH),
     },
-    "mpd_trim_dac_half": {
-        "xmu0": ("stack vbp vdd vdd", DAC_UNIT),
-        "xmu1": ("src vbp stack vdd", DAC_UNIT),
-        "xma": ("out_a gate_a src vdd", DAC_SWITCH),
-        "xmb": ("out_b gate_b src vdd", DAC_SWITCH),
-    },
 }
 
 
@@ -648,13 +642,12 @@ def draw_trim_dac(layout):
     strip_y = unit_y + unit_l + 0.65                                       # n-well tie strip
     channel = DAC_TRACK * len(gate_nets) + 0.24
 
-    def draw_unit(trans, nets, gate_y, switches=True, tied=True):
+    def draw_unit(trans, nets, gate_y, switches=True):
         place(unit, trans * db.DTrans(db.DTrans.R90, db.DVector(unit_x + unit_w, unit_y)))
         rect("gatpoly", tab, gate_mid - 0.15, tab + 0.39, gate_mid + 0.15, trans)
         rect("cont", tab + 0.16, gate_mid - 0.08, tab + 0.32, gate_mid + 0.08, trans)
         rect("metal1", tab + 0.09, gate_mid - 0.15, tab + 0.39, gate_mid + 0.45, trans)
-        if tied:
-            rect("metal1", middle - 0.08, unit_y + unit_l - 0.2, middle + 0.08, strip_y + 0.1, trans)
+        rect("metal1", middle - 0.08, unit_y + unit_l - 0.2, middle + 0.08, strip_y + 0.1, trans)
         if switches:
             place(switch, trans * db.DTrans(db.DTrans.M90, db.DVector(switch_x, DAC_YB)))
             place(switch, trans * db.DTrans(db.DVector(switch_x - 0.3, DAC_YB)))
@@ -691,14 +684,6 @@ def draw_trim_dac(layout):
             rect("metal1", x - 0.13, y - 0.145, x + 0.13, DAC_YB - 0.55, trans)
             via("via1", x, y, trans)
 
-    def draw_stack(cell_trans, source_trans):
-        """Join a half-step cell's current source (xmu1) to its second unit (xmu0) across the tie strip."""
-        via("via1", middle, unit_y + unit_l - 0.15, cell_trans)
-        via("via1", middle, unit_y + 0.15, source_trans)
-        for x, y_cell, y_source in ((middle, unit_y + unit_l - 0.15, unit_y + 0.15), (tab + 0.24, vbp_y, vbp_y)):
-            start, end = cell_trans * db.DPoint(x, y_cell), source_trans * db.DPoint(x, y_source)
-            rect("metal2", start.x - 0.1, start.y, end.x + 0.1, end.y)
-
     # ARRAY
     # Two rows facing each other share a channel of gate tracks. Every current source borders
     # a tie strip, and beyond the outer strips a row of current-source dummies.
@@ -718,16 +703,11 @@ def draw_trim_dac(layout):
         x = (col + 1) * DAC_PITCH
         if row == 0:
             return db.DTrans(db.DVector(x + DAC_SHIFT, strips[1] - strip_y))
-        if row == DAC_ROWS - 1:
-            return db.DTrans(db.DTrans.M0, db.DVector(x, strips[-2] + 1.0 + strip_y))
-        raise ValueError(f"{DAC_NETLIST}: a half-step cell in inner row {row} has no place for its second unit")
+        return db.DTrans(db.DTrans.M0, db.DVector(x, strips[-2] + 1.0 + strip_y))
 
-    # A half-step cell's second unit (xmu0) takes the dummy place beyond its own tie strip.
-    halves = {position for position, (kind, _) in cell_at.items() if kind == "mpd_trim_dac_half"}
     for row in (0, DAC_ROWS - 1):
         for col in range(-1, cols + 1):
-            nets = cell_at[row, col][1] if (row, col) in halves else None
-            draw_unit(outer(row, col), nets, {}, switches=False)
+            draw_unit(outer(row, col), None, {}, switches=False)
 
     for row in range(DAC_ROWS):
         pair, upper = divmod(row, 2)
@@ -739,10 +719,8 @@ def draw_trim_dac(layout):
         gate_y = {net: channel_y + 0.33 + DAC_TRACK * index for index, net in enumerate(gate_nets)}
         for col in range(-1, cols + 1):
             trans = row_trans * db.DTrans(db.DVector((col + 1) * DAC_PITCH, 0))
-            kind, nets = cell_at.get((row, col), (None, None))
-            draw_unit(trans, nets, gate_y, tied=kind != "mpd_trim_dac_half")
-            if kind == "mpd_trim_dac_half":
-                draw_stack(trans, outer(row, col))
+            _, nets = cell_at.get((row, col), (None, None))
+            draw_unit(trans, nets, gate_y)
         used = {net for col in range(cols) for net in cell_at.get((row, col), (None, ()))[1][:2]}
         for net, y in [(net, y) for net, y in out_y.items() if net in used] + [("vbp", vbp_y)]:
             tracks[net].append((row_trans * db.DPoint(0, y)).y)

@@ -36,7 +36,7 @@ module mpd_channel_rn #(
     real lsb;             // offset step of one code, V
     real half_step;       // offset added by the half-step cell while trim_en is high, V
     real trim_level;      // latch reference in trim, V
-    real vos_trip;        // input shift that moves the open-loop output from vref to trim_level, V
+    real vos_trip;        // input shift that moves the open-loop output from vref to trim_level, V (read only 10 mV or more apart)
     real latch_offset;    // latch trip point above trim_level, V
     real latch_noise;     // latch input noise, V rms
     real noise_white;     // input current noise, white part, A/rtHz
@@ -174,7 +174,7 @@ module mpd_channel_rn #(
         if (step <= 0 || rf <= 0 || cf <= 0 || a0 <= 1 || f_unity <= 0 || f_p2 <= 0 || f_z == 0
             || rf_high <= 0 || cf_high <= 0 || a0_high <= 1 || f_unity_high <= 0 || f_p2_high <= 0 || f_z_high == 0)
             $fatal(1, "mpd_channel_rn: %s holds a step, Rf, Cf, gain, pole or zero out of range", PARAMS);
-        if (vos_trip <= 0 || trim_level <= 0 || trim_level >= vdd || out_max <= 0 || out_max > vdd
+        if (trim_level <= 0 || trim_level >= vdd || out_max <= 0 || out_max > vdd
             || out_max_high <= 0 || out_max_high > vdd || sum_min < 0)
             $fatal(1, "mpd_channel_rn: %s holds a trim level, swing or clamp level out of range", PARAMS);
         if (noise_white < 0 || noise_flicker < 0 || noise_voltage < 0 || latch_noise < 0)
@@ -211,11 +211,19 @@ module mpd_channel_rn #(
         offset = vos0 + lsb * ($itor(code_now) - 32.0) + (half ? half_step : 0.0);
     endfunction
 
+    // Input per volt of open-loop output from vref to the trim reference:
+    //   k = vos_trip / (trim_level - vref)   where the two lie 10 mV or more apart
+    //   k = 1 / a0                           where they lie closer, and the gain at rest serves
+    function automatic real trim_gain_inverse;
+        trim_gain_inverse = (trim_level - vref >= 10e-3 || vref - trim_level >= 10e-3)
+                            ? vos_trip / (trim_level - vref) : 1.0 / a0;
+    endfunction
+
     // Closed-loop offset at which the settled output in trim meets the
     // latch's trip, for testbenches that predict a search. In trim the output
-    // settles at vref + Vos (trim_level - vref) / vos_trip.
+    // settles at vref + Vos / k.
     function automatic real trip_offset;
-        trip_offset = (trim_level + latch_offset - vref) * vos_trip / (trim_level - vref) - half_step;
+        trip_offset = (trim_level + latch_offset - vref) * trim_gain_inverse() - half_step;
     endfunction
 
     // LOOP
@@ -274,9 +282,12 @@ module mpd_channel_rn #(
         loop_ct = loop_cf + cpd + (high ? cin_high : cin);
         loop_top = high ? out_max_high : out_max;
 
-        // The open-loop output reaches trim_level at an input of vos_trip, the
-        // large-signal gain from vref to that level, while a0 is the gain at rest.
-        shift_gain = vos_trip / (trim_level - vref - vos_trip) - 1.0 / a0;
+        // The open-loop output reaches trim_level at an input of k (trim_level - vref),
+        // the large-signal gain from vref to that level, while a0 is the gain at rest:
+        //   g = k / (1 - k) - 1 / a0
+        if (trim_gain_inverse() <= 0)
+            $fatal(1, "mpd_channel_rn: vos_trip %g V lies on the wrong side of vref for trim_level %g V", vos_trip, trim_level);
+        shift_gain = trim_gain_inverse() / (1.0 - trim_gain_inverse()) - 1.0 / a0;
         if (1.0 + gain * shift_gain <= 0)
             $fatal(1, "mpd_channel_rn: vos_trip %g V leaves no gain at the trim level", vos_trip);
         offset_scale = 1.0 + shift_gain + 1.0 / gain;

@@ -16,16 +16,6 @@ xma out_a gate_a src vdd sg13_lv_pmos w={sw} l={sl} ng=1    $ steering switch, o
 xmb out_b gate_b src vdd sg13_lv_pmos w={sw} l={sl} ng=1    $ steering switch, on while gate_b is low
 .ends mpd_trim_dac_cell
 
-* HALF-STEP CELL
-* Two unit sources in series give half a unit, so the cell is drawn with the
-* array's own device.
-.subckt mpd_trim_dac_half vdd vbp out_a out_b gate_a gate_b
-xmu0 stack vbp vdd vdd sg13_lv_pmos w={uw} l={ul} ng=1      $ unit device
-xmu1 src vbp stack vdd sg13_lv_pmos w={uw} l={ul} ng=1      $ unit device in series, half a unit of current
-xma out_a gate_a src vdd sg13_lv_pmos w={sw} l={sl} ng=1    $ steering switch, on while gate_a is low
-xmb out_b gate_b src vdd sg13_lv_pmos w={sw} l={sl} ng=1    $ steering switch, on while gate_b is low
-.ends mpd_trim_dac_half
-
 .subckt mpd_trim_dac vdd vss ld_a ld_b vbp b5 b4 b3 b2 b1 b0 half
 """
 
@@ -48,11 +38,12 @@ def netlist():
 
     lines.append("")
     lines.append("* HALF-STEP CELL")
-    lines.append("* Into ld_b while half is high, otherwise dumped to vss so that the")
-    lines.append("* total drawn from vdd stays the same. Half a unit was chosen by trim")
-    lines.append("* runs of 30 samples at each corner, because it centres the residual of")
-    lines.append("* the sign-only search with the null at vdd/4 (mean within 0.02 mV).")
-    lines.append("xhalf vdd vbp vss ld_b half half_n mpd_trim_dac_half")
+    lines.append("* One unit cell, into ld_b while half is high, otherwise dumped to vss so")
+    lines.append("* that the total drawn from vdd stays the same. A code step moves two")
+    lines.append("* units from one side to the other, so one unit is half a step: it centres")
+    lines.append("* the residual of the sign-only search, which truncates, now that the")
+    lines.append("* search nulls at the rest level (trim reference vdd/6).")
+    lines.append("xhalf vdd vbp vss ld_b half half_n mpd_trim_dac_cell")
 
     lines.append("")
     lines.append(".ends mpd_trim_dac")

@@ -124,6 +124,17 @@ module model_response;
         dut.vos_trip = 0.1 / 1001.0;
         dut.vos0 = 1e-3;
         $fdisplay(fd, "trip_offset %.12e", dut.trip_offset());
+
+        // TRIM REFERENCE AT VREF
+        // Closer than 10 mV to vref the gain at rest serves, whatever vos_trip holds.
+        dut.trim_level = 0.2;
+        dut.vos_trip = 0.0;
+        $fdisplay(fd, "trip_offset_at_rest %.12e", dut.trip_offset());
+        dut.trim_level = 0.205;
+        dut.vos_trip = -1.0;
+        $fdisplay(fd, "trip_offset_near_rest %.12e", dut.trip_offset());
+        dut.trim_level = 0.3;
+        dut.vos_trip = 0.1 / 1001.0;
         high_range = 0;
 
         // LATCH AT ITS OFFSET, ABOUT THE KNOWN SET'S TRIM REFERENCE OF 0.3 V

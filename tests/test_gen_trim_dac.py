@@ -23,13 +23,12 @@ def test_binary_weights_and_steering():
 
 
 def test_half_step_cell_steers_into_ld_b_in_trim():
-    # gate_a (half) low puts the cell on vss, gate_b (half_n) low on ld_b.
+    # gate_a (half) low puts the cell on vss, gate_b (half_n) low on ld_b. A code step
+    # moves two units, so the half step is one unit cell like those of the bits.
     text = (ROOT / "circuits/mpd_trim_dac.sp").read_text()
     half_cells = re.findall(r"^xhalf\S* .*$", text, re.M)
-    assert half_cells == ["xhalf vdd vbp vss ld_b half half_n mpd_trim_dac_half"]
-    half = re.search(r"^\.subckt mpd_trim_dac_half .*?^\.ends", text, re.M | re.S).group(0)
-    assert "xmu0 stack vbp vdd vdd sg13_lv_pmos w=0.5u l=8.13u ng=1" in half
-    assert "xmu1 src vbp stack vdd sg13_lv_pmos w=0.5u l=8.13u ng=1" in half
+    assert half_cells == ["xhalf vdd vbp vss ld_b half half_n mpd_trim_dac_cell"]
+    assert len(re.findall(r"^\.subckt ", text, re.M)) == 2
 
 
 def test_unit_and_bit_cells_unchanged():

@@ -170,6 +170,13 @@ def test_output_shift(shift):
     assert model.output_shift(inputs, outputs, 0.2, 0.6) == pytest.approx(shift, rel=1e-6)
 
 
+@pytest.mark.parametrize("target, share", [(0.18, -0.05), (0.2, 0.0), (0.205, 0.0125)])
+def test_output_shift_about_rest(target, share):
+    """A reference at or below the rest level gives a zero or negative shift, in proportion."""
+    inputs, outputs = open_loop_sweep(0.2e-3)
+    assert model.output_shift(inputs, outputs, 0.2, target) == pytest.approx(share * 0.2e-3, abs=1e-12)
+
+
 def test_input_at_level():
     """The half-step cell's shift is the difference of two such inputs, with its sign."""
     inputs, outputs = open_loop_sweep(0.13e-3, rest_input=0.6e-3)

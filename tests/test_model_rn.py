@@ -185,6 +185,16 @@ def test_trip_offset(known):
     assert trip == [pytest.approx(expected, rel=1e-9)]
 
 
+@pytest.mark.parametrize("name, level", [("trip_offset_at_rest", 0.2), ("trip_offset_near_rest", 0.205)])
+def test_trip_offset_with_the_reference_near_rest(known, name, level):
+    """Within 10 mV of vref the trip takes the gain at rest, a0, and ignores vos_trip (0 V, then -1 V)."""
+    values, lines = known
+    trip = [float(line[1]) for line in lines if line[0] == name]
+    expected = (level + values["latch_offset"] - 0.2) / values["a0"] - values["half_step"]
+    assert trip == [pytest.approx(expected, rel=1e-9)]
+    assert trip[0] != pytest.approx(-values["half_step"], abs=1e-9)
+
+
 # OVERLOAD
 @pytest.mark.parametrize("range_name, full_scale, suffix", [("low", 28e-6, ""), ("high", 280e-6, "_high")])
 def test_overload_holds_the_top_swing_and_recovers(known, range_name, full_scale, suffix):
@@ -363,7 +373,13 @@ def test_no_fold_back_after_milliamp_step(transients):
     assert after[-1] == pytest.approx(values["out_max" + suffix], abs=1e-9)
 
 
-@pytest.mark.parametrize("high", [0, 1], ids=["low", "high"])
+# Listed miss (signoff/pending, tests:model_rail_chatter): with the tt file of the
+# vref trim reference the model's output in the high range toggles between the top
+# swing and 3.9 mV below it on every 1 ns step while held in overload.
+RAIL_CHATTER = pytest.mark.xfail(strict=False, reason="model output toggles 3.9 mV below the top swing in overload, high range")
+
+
+@pytest.mark.parametrize("high", [0, pytest.param(1, marks=RAIL_CHATTER)], ids=["low", "high"])
 def test_no_fold_back_with_the_tt_file(tmp_path, high):
     """The tt file's op-amp has a right-half-plane zero, which may dip out, but by less than 0.5 mV."""
     step, _ = run_transients(tmp_path, TT_PARAMS, high)

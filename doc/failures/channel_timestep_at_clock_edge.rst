@@ -97,3 +97,17 @@ and the wake and supply benches ran through at every corner and crossing. In
 the trial with chgtol in the whole configuration it cost 11 to 50 % more CPU
 on the short benches at tt (overload 29.7 to 33.1 s, supply 22.4 to 27.8 s,
 step 11.1 to 14.3 s, wake_light 32.7 to 49.0 s) and 40 % on the channel bench.
+
+Later, to save CPU in CI, the largest step was raised to 1 us with the trim
+reference at vref. ``make channel-robustness`` then stopped again at clock
+edges: the nominal tt run at 2.000 ms and the slow run with the start at
+250 us at 0.700 ms, both with "Timestep too small"; the six tt samples and
+the other four start times went through. A run of the nominal tt channel on
+the tree before the trim reference moved had gone through at 1 us, so a
+single run says little. At 500 ns the nominal tt run stopped at 2.000 ms
+again, while the five start times at slow went through. The latch decides
+more slowly with its inputs at vref (18 ns at tt against 3.5 ns at vdd/4),
+which may give the kit buffers behind it slower inputs, the condition under
+which these stops began; which device stopped the run was not looked for.
+The step stays at 200 ns, where the nominal tt run
+goes through, with the record of its robustness run in doc/benches.rst.
