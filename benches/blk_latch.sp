@@ -28,7 +28,10 @@ cmid inn 0 4p
 
 xdut vdd 0 clk inp inn q mpd_latch
 
-.option method=gear reltol=1e-4
+* chgtol holds each node's charge error to its own charge, not to 1e-14 C: with its inputs at
+* vref the latch regenerates slowly at ss and -40 C, and at the ss_bcs crossing the run stopped
+* with "Timestep too small" on clk during a decision without it (doc/failures/latch_bench_timestep.rst).
+.option method=gear reltol=1e-4 chgtol=1e-16
 .save v(clk) v(q) v(inp) v(inn) v(src_p) v(mid) v(vdd) i(vlatch)
 
 .control

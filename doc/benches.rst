@@ -226,7 +226,7 @@ open-loop output stays below the trim reference (vref, through mpd_midrail) at a
 point. The trimmed offset is read in closed loop as V(sum) - V(vref), and once more with
 high_range raised (``offset_trimmed_high_mv``). Note that this search decides each bit by an
 operating-point comparison of out with mid, not by the latch's timed votes. The latch's -0.05
-to 0.8 mV of offset over an open-loop gain near 2000 moves the trip point by under 1 uV at the
+to 0.79 mV of offset over an open-loop gain near 2000 moves the trip point by under 1 uV at the
 input, so the difference is far below a step. Only channel_offset and fuse_offset use the latch
 and the logic.
 
@@ -293,16 +293,18 @@ that it made (doc/failures/channel_timestep_at_clock_edge.rst).
      - 6 of 9 through: the nominal run stopped at 2.000 ms as at 1 us
      - 5 of 5 through
    * - a 200 ns largest step, trim reference at vref (the tree as it stands)
-     - ROB200_TT
-     - ROB200_SLOW
+     - 9 of 9 through
+     - 5 of 5 through
 
-On the tree as it stands (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 9.7 min of wall
-time and 45.6 min of CPU for its 14 runs, against 70.1 min at 100 ns and 98.5 min in the trial
-with chgtol, all three with the same figures) the trimmed offsets lie from -0.129 mV (the nominal
-run) to +0.041 mV at tt, with codes 28 to 30, and at -0.111 mV at slow, where every start time
-gives code 28 and the same figures, because the search runs on the same clock edges once the
-start has been taken. The rows that the bench feeds hold on every run; channel_gain_typical, a
-row of tt, reads the slow corner's 27.2 kOhm there and is not counted.
+On the tree as it stands (``make channel-robustness CHANNEL_ROBUSTNESS_JOBS=8``, 12.3 min of
+wall time, with the crossing benches running beside it for most of that, and 52.4 min of CPU for
+its 14 runs; 45.6 min on the tree of the mode transients, 70.1 min at 100 ns and 98.5 min in the
+trial with chgtol) the trimmed offsets lie from -0.093 mV to +0.111 mV (the nominal run) at tt,
+with codes 28 to 30, and at +0.088 mV at slow, where every start time gives code 29 and the same
+figures, because the search runs on the same clock edges once the start has been taken. The
+rows that the bench feeds hold on every run; channel_gain_typical, a row of tt, reads the slow
+corner's 27.2 kOhm there and is not counted. The trials at 1 us and 500 ns took 32.6 and 36.2
+min of CPU for their 14 runs.
 
 Results
 -------

@@ -51,18 +51,19 @@ Figure (blk_latch)                  tt       slow     fast
 decision at +10 / -10 mV            1 / 0    1 / 0    1 / 0
 decision at +1 / -1 mV              1 / 0    1 / 0    1 / 0
 decision at trip point +1 / -1 mV   1 / 0    1 / 0    1 / 0
-delay at +10 / -10 mV (ns)          18/21    388/568  5.7/6.4
-offset_mv                           0.63     -0.05    0.80
-kickback_mv (common mode)           1.4      0.3      3.2
+delay at +10 / -10 mV (ns)          18/23    378/590  5.8/6.4
+offset_mv                           0.42     -0.05    0.79
+kickback_mv (common mode)           1.4      0.3      3.1
 kickback_diff_mv                    0.7      0.2      1.6
 idle current, evaluate (nA)         1.00     0.05     45.0
 idle current, reset (nA)            0.66     0.02     34.4
 =================================== ======== ======== ========
 
-These figures are with the reference at vref, 0.2 V (``signoff sim
-signoff/mpd_tia.toml blk_latch --corner tt,slow,fast``, schematic). The input
-pair then runs below threshold, which slows the decision at slow to some
-0.6 us, still far inside the half period of 50 us, and shrinks the kickback
+These figures are with the reference at vref, 0.2 V, and chgtol at 1e-16 C
+in the bench (``signoff sim crossings/mpd_tia_crossings.toml blk_latch
+--corner tt,slow,fast,ff_hot_low,ss_hot_low,ss_bcs,ff_wcs``, schematic; the
+crossings are in doc/crossings.rst). The input pair then runs below
+threshold, which slows the decision at slow to some 0.6 us, still far inside the half period of 50 us, and shrinks the kickback
 and the offset. With the reference at vdd/4 the offset was 0.98, 0.25 and
 1.71 mV, the delay at +10 mV 3.5 and 29 ns at tt and slow, and the common-mode
 kickback 3.6, 1.1 and 7.0 mV; at mid-rail the offset was 2.46, 1.88 and 3.09
@@ -70,7 +71,7 @@ mV and the kickback 13.9, 8.7 and 19.5 mV. Referred to the op-amp's input
 through its open-loop gain, the latch's offset is under 1 uV, far below a
 trim step.
 
-The offset without mismatch (-0.05 to 0.8 mV) is a dynamic offset. The kick from
+The offset without mismatch (-0.05 to 0.79 mV) is a dynamic offset. The kick from
 the tail lands on 2 pF at inp and on 4 pF at inn, so inp dips further at the
 moment of decision; with the reference at vdd/4 this made the fixed +1 mV
 input read 0 at fast. It is a fixed shift of the trip point, and the decisions 1 mV either side of the

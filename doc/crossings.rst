@@ -282,6 +282,82 @@ current at 280 uA in the high range (slice_share_pct), 25.7 % at ss_hot_low
 the least. The latch made no wrong decision at any crossing, and the DAC step
 lies from 94.4 to 114.5 nA.
 
+Trim reference at vref
+----------------------
+
+After the trim reference became vref (mpd_midrail switches and filters it)
+and the half-step cell one unit, the blocks and trim benches were run again
+at -j 5 and -j 8 with the commands of ``make crossings``, and blk_latch once
+more with chgtol at 1e-16 C (``signoff sim crossings/mpd_tia_crossings.toml
+blk_latch --corner ...``), because at ss_bcs it had stopped with "Timestep
+too small" on clk during a decision (doc/failures/latch_bench_timestep.rst).
+The loop, bias, gate and DAC rows read as in the run above (phase margin
+61.8 degrees at worst, 70.0 in the high range, dac_step 94.4 nA at
+ss_hot_low, tgate_ron 310 Ohm); opamp_gain and saturation_margin miss as
+before. Every other row holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ss_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - midrail_level (mV)
+     - -2 to 2
+     - -0.63
+     - -0.03
+     - 0.00
+     - -0.76
+   * - midrail_settle (us)
+     - at most 50
+     - 4.2
+     - 5.8
+     - 3.4
+     - 7.5
+   * - latch_decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - latch_offset (mV)
+     - -10 to 10
+     - 0.78
+     - 0.44
+     - -0.05
+     - 0.79
+   * - latch delay at +10 mV (ns)
+     - reported
+     - 4.8
+     - 16
+     - 365
+     - 5.9
+   * - offset_trimmed, 30 samples (mV)
+     - -0.4 to 0.4
+     - -0.128 to 0.143
+     - -0.109 to 0.119
+     - -0.096 to 0.096
+     - -0.133 to 0.143
+   * - offset_trimmed_mean, 30 samples (mV)
+     - -0.03 to 0.03
+     - +0.018
+     - +0.014
+     - -0.024
+     - +0.018
+   * - high_offset_trimmed, 30 samples (mV)
+     - -0.4 to 0.4
+     - -0.122 to 0.154
+     - -0.114 to 0.120
+     - -0.095 to 0.101
+     - -0.121 to 0.153
+
+The mode benches (``make crossings-modes``) were not run again: their trim
+reference is off, and the half-step cell only dumps one unit (54 nA) to vss
+instead of half of one outside a search.
+
 Second range, power-down and overload
 -------------------------------------
 

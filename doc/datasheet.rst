@@ -1129,6 +1129,6 @@ Trim record on the model
 ``make trim-statistics`` runs the trim logic on the model over 1000 seeded
 offsets a corner, drawn about each corner's own offset at code 100000 with
 the spread of the corner's 30 transistor samples. Every trimmed offset lies
-within -0.142 to 0.149 mV, inside one LSB, the means are -0.022, -0.022 and
-+0.004 mV at tt, slow and fast, and the codes found lie between 24 and 33. The record is doc/trim_statistics.csv (model view), and
+within -0.145 to 0.144 mV, inside one LSB, the means are -0.002, -0.001 and
++0.004 mV at tt, slow and fast, and the codes found lie between 25 and 33. The record is doc/trim_statistics.csv (model view), and
 the picture is drawn by ``make datasheet-curves``.

@@ -367,8 +367,10 @@ on the working tree with the overload clamp's slew boost and the release
 delay in, the trim reference at vdd/4 and the half-step cell of 0.56 of a
 unit. These results were not run again after the trim reference became vref
 and the half-step cell one unit; the parameter file benches/channel_rn_tt.params
-was (``signoff sim signoff/mpd_tia.toml model --corner tt``), and with it one
-test of the model misses (signoff/pending, tests:model_rail_chatter). mpd_core is extracted by Magic and the other cells are on their
+was (``signoff sim signoff/mpd_tia.toml model --corner tt``). With it the
+model's output toggled 3.9 mV below its top swing in the high range's
+overload, which the held states' rounding caused and which is mended
+(doc/failures/model_held_state_rounding.rst). mpd_core is extracted by Magic and the other cells are on their
 schematics. signoff's line says "on the schematic" for these runs, while the
 run's cells.spice holds mpd_core "extracted by Magic". Every figure marked
 "model" comes from a simulation of the model in Icarus.
@@ -615,7 +617,7 @@ untrimmed offsets are drawn with fixed seeds from a normal distribution with
 the corner's own vos0 as its mean and the standard deviation of
 offset_untrimmed over the corner's 30 mismatch samples of the trim bench
 (``signoff sim signoff/mpd_tia.toml trim --corner C --samples 30``, extracted
-core, same tree): 0.312 mV at tt, 0.316 mV at slow and 0.304 mV at fast. The
+core, same tree): 0.271 mV at tt, 0.271 mV at slow and 0.265 mV at fast. The
 trimmed offset is read in closed loop with the noise off, as the trim bench's
 operating point reads it. Every line is in doc/trim_statistics.csv.
 
@@ -631,29 +633,29 @@ operating point reads it. Every line is in doc/trim_statistics.csv.
      - Trimmed, transistors (mV)
      - Mean, transistors (mV)
    * - tt
-     - -0.28 to 1.72
-     - -0.142 to 0.100
-     - -0.022
-     - 0.069
+     - -0.16 to 1.58
+     - -0.121 to 0.122
+     - -0.002
+     - 0.068
      - 25 to 33
-     - -0.126 to 0.100
-     - -0.003
+     - -0.125 to 0.103
+     - -0.006
    * - slow
-     - -0.25 to 1.59
-     - -0.122 to 0.078
-     - -0.022
-     - 0.057
-     - 24 to 33
-     - -0.115 to 0.071
-     - -0.013
+     - -0.12 to 1.46
+     - -0.100 to 0.099
+     - -0.001
+     - 0.058
+     - 25 to 33
+     - -0.096 to 0.096
+     - -0.024
    * - fast
-     - 0.05 to 2.21
-     - -0.140 to 0.149
+     - 0.17 to 2.05
+     - -0.145 to 0.144
      - 0.004
-     - 0.083
-     - 24 to 32
-     - -0.113 to 0.139
-     - 0.017
+     - 0.084
+     - 25 to 31
+     - -0.133 to 0.143
+     - 0.018
 
 .. list-table:: Histogram of the model's trimmed offset, 0.05 mV bins
    :header-rows: 1
@@ -663,34 +665,40 @@ operating point reads it. Every line is in doc/trim_statistics.csv.
      - slow
      - fast
    * - -0.15 to -0.10
-     - 172
-     - 116
-     - 137
+     - 77
+     - 1
+     - 140
    * - -0.10 to -0.05
-     - 202
-     - 230
-     - 175
+     - 210
+     - 260
+     - 172
    * - -0.05 to 0
-     - 215
-     - 275
-     - 174
+     - 233
+     - 232
+     - 178
    * - 0 to 0.05
-     - 211
-     - 248
+     - 196
+     - 257
      - 168
    * - 0.05 to 0.10
-     - 200
-     - 131
-     - 181
+     - 211
+     - 250
+     - 173
    * - 0.10 to 0.15
+     - 73
      - 0
-     - 0
-     - 165
+     - 169
 
 The model's window is one step wide, from trip_offset less a step to
-trip_offset. Its mean lies within 0.019 mV of the transistors' at every
-corner, and the transistors' 30 samples fall within the model's range of
-trimmed offsets at every corner, to within 1 uV. The model holds each sample's step and gain at their nominal
+trip_offset. These figures are with the trim reference at vref and the
+half-step cell of one unit (``make trim-statistics``, 7.4 min of wall time on
+3 cores; the transistors' columns from ``signoff sim signoff/mpd_tia.toml trim
+--corner tt,slow,fast --samples 30``, extracted core, same tree). The model's
+mean lies within 0.004 mV of zero at every corner, and within 0.023 mV of the
+transistors' 30-sample mean, whose own spread over draws is 0.010 to 0.015
+mV. The transistors' 30 samples fall within the model's range of trimmed
+offsets at slow and fast; at tt the lowest, -0.125 mV, lies 4 uV below the
+model's lowest. The model holds each sample's step and gain at their nominal
 values, while the transistors' samples spread them.
 
 Before the change the model's mean at tt was -0.069 mV against the

@@ -400,19 +400,26 @@ module mpd_channel_rn #(
     endtask
 
     // A held state is let go once its free derivative, with the states
-    // before it in their mode, points back into range.
+    // before it in their mode, points back into range. A held state comes
+    // back from the step's matrix product within rounding of its limit, so
+    // the limit is taken with HELD_EPS of slack.
+    localparam real HELD_EPS = 1e-12;   // V
+
     task release_held;
         real drive, p_slope, u_slope, sum_slope;
         drive = drive_now + (sensing ? vref_now - sum_state : 0.0) - shift_gain * u_state;
         p_slope = loop_wp1 * (loop_a0 * drive - p_state);
-        if (held[0]) held[0] = (p_state <= limit_low[0] && p_slope <= 0) || (p_state >= limit_high[0] && p_slope >= 0);
+        if (held[0]) held[0] = (p_state <= limit_low[0] + HELD_EPS && p_slope <= 0)
+                               || (p_state >= limit_high[0] - HELD_EPS && p_slope >= 0);
         if (held[0]) p_slope = 0;
         u_slope = loop_wp2 * (p_state - u_state) + loop_wp2 / loop_wz * p_slope;
-        if (held[1]) held[1] = (u_state <= limit_low[1] && u_slope <= 0) || (u_state >= limit_high[1] && u_slope >= 0);
+        if (held[1]) held[1] = (u_state <= limit_low[1] + HELD_EPS && u_slope <= 0)
+                               || (u_state >= limit_high[1] - HELD_EPS && u_slope >= 0);
         if (held[1]) u_slope = 0;
         sum_slope = ((vref_now + u_state - sum_state) / loop_rf + loop_cf * u_slope - current_now) / loop_ct;
         if (held[2])
-            held[2] = (sum_state <= limit_low[2] && sum_slope <= 0) || (sum_state >= limit_high[2] && sum_slope >= 0);
+            held[2] = (sum_state <= limit_low[2] + HELD_EPS && sum_slope <= 0)
+                      || (sum_state >= limit_high[2] - HELD_EPS && sum_slope >= 0);
     endtask
 
     function real limited(input integer index, input real value);

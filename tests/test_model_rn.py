@@ -373,13 +373,7 @@ def test_no_fold_back_after_milliamp_step(transients):
     assert after[-1] == pytest.approx(values["out_max" + suffix], abs=1e-9)
 
 
-# Listed miss (signoff/pending, tests:model_rail_chatter): with the tt file of the
-# vref trim reference the model's output in the high range toggles between the top
-# swing and 3.9 mV below it on every 1 ns step while held in overload.
-RAIL_CHATTER = pytest.mark.xfail(strict=False, reason="model output toggles 3.9 mV below the top swing in overload, high range")
-
-
-@pytest.mark.parametrize("high", [0, pytest.param(1, marks=RAIL_CHATTER)], ids=["low", "high"])
+@pytest.mark.parametrize("high", [0, 1], ids=["low", "high"])
 def test_no_fold_back_with_the_tt_file(tmp_path, high):
     """The tt file's op-amp has a right-half-plane zero, which may dip out, but by less than 0.5 mV."""
     step, _ = run_transients(tmp_path, TT_PARAMS, high)

@@ -99,7 +99,7 @@ The low range keeps its figures with the new switches, clamp and slice on its no
 
 mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 26624 um2 (23102 um2 before the second slice). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation. The trim logic routes with no violation in the kit's stock OpenROAD flow at a 20 ns clock, with a 5 % derate at the slow and fast Liberty corners (doc/flow.rst, doc/logic_routed.png). The six planted faults are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, Cf drawn at twice its area fails bandwidth (and moves the model's bw_mhz with it, doc/model.rst), each bit decided by its last vote instead of the majority fails logic_bench, the Kelvin gate TG3 wired to sum instead of y fails range_ratio, the DAC's bit 3 drawn onto the wrong loads fails LVS, and sum released on enable with the bias instead of after the release delay fails wake_sum (tests/faults/sum_released_with_bias.patch).
 
-The offsets are after trim unless the row says untrimmed, and fuse_offset is taken after a power-up that loads the trim code from the fuse pins with the clock stopped. The trim search now nulls the offset with the open-loop output at vref, where the channel rests, and a one-unit cell, half a code step, centres the truncating search, so the mean of the trimmed offsets lies within 0.025 mV of zero at tt, slow and fast over 30 samples and within 0.013 mV over 100 (doc/failures/trim_mean_after_netlist_change.rst). The op-amp's open-loop gain is below the 70 dB that the trim budget asked for, and its load stack leaves saturation at ff and 85 C. Both rows are recorded as out of reach after three attempts each (doc/failures/opamp_saturation_margin.rst, doc/failures/opamp_open_loop_gain.rst). signoff/pending holds them, one project entry, overload_margin at the ss_hot_low crossing (42.3 mV against 50 mV, doc/crossings.rst), which holds at tt, slow and fast, and one listed miss of the project's tests (tests:model_rail_chatter, the model's output toggling 3.9 mV below its top swing in the high range's overload). With 10 nV/rtHz on vref and 100 nV/rtHz on vdd the noise stays at 2.0 nA at worst. doc/noise_vs_density.csv (`make noise-density`, fast, extracted core) gives the noise against each density.
+The offsets are after trim unless the row says untrimmed, and fuse_offset is taken after a power-up that loads the trim code from the fuse pins with the clock stopped. The trim search now nulls the offset with the open-loop output at vref, where the channel rests, and a one-unit cell, half a code step, centres the truncating search, so the mean of the trimmed offsets lies within 0.025 mV of zero at tt, slow and fast over 30 samples and within 0.013 mV over 100 (doc/failures/trim_mean_after_netlist_change.rst). The op-amp's open-loop gain is below the 70 dB that the trim budget asked for, and its load stack leaves saturation at ff and 85 C. Both rows are recorded as out of reach after three attempts each (doc/failures/opamp_saturation_margin.rst, doc/failures/opamp_open_loop_gain.rst). signoff/pending holds them and one project entry, overload_margin at the ss_hot_low crossing (42.3 mV against 50 mV, doc/crossings.rst), which holds at tt, slow and fast. With 10 nV/rtHz on vref and 100 nV/rtHz on vdd the noise stays at 2.0 nA at worst. doc/noise_vs_density.csv (`make noise-density`, fast, extracted core) gives the noise against each density.
 
 The crossing corners (ff, 85 C, 1.08 V; ss, 85 C, 1.08 V with wcs passives; ss with bcs passives; ff with wcs passives) are run by `make crossings` and `make crossings-modes` outside CI and recorded in doc/crossings.rst, the loop, trim and mode benches with the extracted core, the block and headroom benches on schematics. There every row of the modes and of the mode transients holds except overload_margin, 42.3 mV against 50 mV at ss_hot_low in the high range (in signoff/pending); the release delay spans 1.21 to 1.72 us. From the earlier `make crossings` run the trimmed offsets lie within 0.17 mV with their means within 0.025 mV, the phase margin is 61.8 degrees at worst, the DAC step lies from 94.4 to 114.5 nA, and saturation_margin and opamp_gain miss as at the fast corner.
 
