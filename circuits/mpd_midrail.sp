@@ -8,8 +8,9 @@ xinv enb en vdd vss sg13g2_inv_1
 * passed through a switch and filtered. The search then nulls the offset with
 * the op-amp's output where it rests, at every corner and supply, so the
 * trimmed offset carries no shift (Vmid - Vrest)/A0. A divider of vdd left
-* one that followed the supply: 0.04 to 0.1 mV at vdd/4 and -0.01 to +0.02 mV
-* at vdd/6 (doc/failures/trim_mean_after_netlist_change.rst).
+* one that followed the supply: 0.03 to 0.10 mV at vdd/4 and -0.008 to
+* +0.016 mV at vdd/6 over tt, slow and fast
+* (doc/failures/trim_mean_after_netlist_change.rst).
 xsw vref en ref_sw vss sg13_lv_nmos w=1u l=0.5u ng=1        $ switch, a few kOhm at 0.2 V against the 200 kOhm filter resistor
 xr ref_sw mid vss rppd w=0.5u l=47u b=7                     $ 200 kOhm, with the caps a 0.8 us filter for the latch's kickback
 

@@ -107,8 +107,9 @@ idd_off_na       0.18    0.01    2.78
 ================ ======= ======= =======
 
 These are from ``signoff sim signoff/mpd_tia.toml blk_midrail --corner
-tt,slow,fast`` on the schematic. The crossing corners in doc/crossings.rst
-were run with the divider at vdd/4 and have not been run again.
+tt,slow,fast`` on the schematic. The crossing corners are in
+doc/crossings.rst (Trim reference at vref): mid_err_mv from -0.76 to 0.00
+and settle_us from 3.4 to 7.5.
 settle_us is the time to come within 1 mV of vref. kick_mv is the largest
 excursion after a latch edge. At fast, 85 C, the leakage of the pull-down
 through the 200 kOhm resistor holds mid 0.62 mV below vref. Either error only

@@ -185,16 +185,16 @@ Two views are listed:
 - extracted core: mpd_core from its layout (Magic, capacitance only), every
   other block schematic. These figures are from the ``signoff run
   signoff/mpd_tia.toml`` of ``.ci/run`` on a fresh clone of this tree on
-  2026-12-25, the run that the README's results table records. The model
+  2026-12-26, the run that the README's results table records. The model
   rows compare the model with the transistors of the extracted core at the
   same corner. Rows that the README marks schematic (the block benches) come
   from the same run.
 - schematic: every block schematic, from ``signoff sim signoff/mpd_tia.toml
-  noise ac loop dc --corner tt,slow,fast --schematic -j 3`` and, for the
-  trim rows, ``signoff sim signoff/mpd_tia.toml trim --corner
-  tt,slow,fast --samples 30 --schematic -j 3``, on the tree before the
-  clamp's slew boost, the release delay and the latch's clock gate; they were
-  not run again on this tree, where the mismatch draws of each sample differ.
+  noise ac loop dc --corner tt,slow,fast --schematic -j 3`` on the tree
+  before the clamp's slew boost, the release delay and the latch's clock
+  gate, not run again since, and for the trim rows ``signoff sim
+  signoff/mpd_tia.toml trim --corner tt,slow,fast --samples 30 --schematic
+  -j 8`` on this tree, with the trim reference at vref.
   The channel, fuse, drift, supply, mode transient, leakage and model benches
   were not run on the schematic for this sheet.
 
@@ -262,7 +262,7 @@ netlists differ, so only the ranges compare.
      - at least 55
      - extracted core
      - 78.1 / 73.0
-     - 89.3 / 84.0
+     - 89.2 / 84.0
      - 67.4 / 62.4
    * -
      -
@@ -273,9 +273,9 @@ netlists differ, so only the ranges compare.
    * - model_bandwidth (%)
      - at most 10
      - extracted core
-     - 0.22
-     - 1.08
-     - 1.02
+     - 0.25
+     - 1.10
+     - 1.06
    * - model_noise (%)
      - at most 10
      - extracted core
@@ -321,27 +321,27 @@ netlists differ, so only the ranges compare.
    * - offset_trimmed, 30 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - -0.224 to 0.092
-     - -0.096 to 0.071
-     - -0.115 to 0.148
+     - -0.125 to 0.103
+     - -0.096 to 0.096
+     - -0.133 to 0.143
    * -
      -
      - schematic
-     - -0.157 to 0.098
-     - -0.122 to 0.071
-     - -0.142 to 0.141
+     - -0.116 to 0.117
+     - -0.093 to 0.089
+     - -0.135 to 0.139
    * - offset_trimmed_mean, 30 samples (mV)
      - -0.03 to 0.03
      - extracted core
-     - -0.025
-     - -0.030
-     - 0.027
+     - -0.006
+     - -0.024
+     - 0.018
    * -
      -
      - schematic
-     - -0.008
-     - -0.019
-     - 0.007
+     - -0.001
+     - 0.005
+     - 0.024
    * - offset_untrimmed, 30 samples (mV)
      - reported
      - extracted core
@@ -351,9 +351,9 @@ netlists differ, so only the ranges compare.
    * -
      -
      - schematic
-     - 0.03 to 1.24
-     - 0.14 to 1.32
-     - 0.41 to 1.63
+     - -0.02 to 1.43
+     - 0.07 to 1.49
+     - 0.38 to 1.85
    * - trim_range, 30 samples (mV)
      - at least 0
      - extracted core
@@ -363,14 +363,14 @@ netlists differ, so only the ranges compare.
    * -
      -
      - schematic
-     - 6.44 to 7.55
-     - 5.02 to 6.29
-     - 7.48 to 8.83
+     - 6.40 to 7.61
+     - 4.97 to 6.29
+     - 7.46 to 8.83
    * - channel_offset, 2 samples (mV)
      - -0.4 to 0.4
      - extracted core
      - 0.034 to 0.093
-     - -0.103 to 0.059
+     - 0.059 to 0.097
      - -0.004 to 0.091
    * - fuse_offset, 2 samples (mV)
      - -0.4 to 0.4
@@ -381,7 +381,7 @@ netlists differ, so only the ranges compare.
    * - offset_drift, 30 samples (mV)
      - at most 1 (stretch)
      - extracted core
-     - 0.05 to 0.24
+     - 0.05 to 0.32
      -
      -
    * - supply_current (mA)
@@ -501,15 +501,15 @@ netlists differ, so only the ranges compare.
    * - high_offset_trimmed, 30 samples (mV)
      - -0.4 to 0.4
      - extracted core
-     - -0.221 to 0.098
-     - -0.095 to 0.078
-     - -0.108 to 0.160
+     - -0.132 to 0.105
+     - -0.095 to 0.101
+     - -0.121 to 0.152
    * -
      -
      - schematic
-     - -0.158 to 0.100
-     - -0.125 to 0.062
-     - -0.149 to 0.142
+     - -0.120 to 0.115
+     - -0.099 to 0.086
+     - -0.144 to 0.149
    * - model_bandwidth_high (%)
      - at most 10
      - extracted core
@@ -671,15 +671,15 @@ schematics. The noise, ac and channel benches were not run at the crossings.
      - ff_hot_low, 3 pF
    * - offset_trimmed, 30 samples (mV)
      - -0.4 to 0.4
-     - -0.161
+     - 0.143
      - ff_hot_low
    * - offset_trimmed_mean (mV)
      - -0.03 to 0.03
-     - -0.025
-     - ss_hot_low
+     - -0.024
+     - ss_bcs
    * - trim_range, 30 samples (mV)
      - at least 0
-     - 4.99
+     - 5.23
      - ss_bcs
    * - dac_step (nA)
      - 94 to 115
@@ -777,13 +777,13 @@ Offset trim
 
 Each point is one mismatch sample, before trim (code 100000) and after the
 search, with the offset read in closed loop as V(pd) - V(vref). The
-untrimmed offsets spread with a sigma of 0.30 to 0.31 mV about a systematic
-part of 0.54 mV at tt, 0.63 mV at slow and 0.93 mV at fast, well inside the
-DAC's range. After trim every sample lies within 0.14 mV, with a mean of
--0.003, -0.013 and +0.017 mV and a sigma of 0.05 to 0.08 mV, and the codes
-found lie between 25 and 32. Extracted core, 30
-samples a corner, from ``signoff sim signoff/mpd_tia.toml trim --corner
-tt,slow,fast --samples 30 --out build/datasheet/trim -j 2``.
+untrimmed offsets spread with a sigma of 0.27 mV about a mean of 0.43 mV at
+tt, 0.53 mV at slow and 0.83 mV at fast, well inside the DAC's range. After
+trim every sample lies within 0.143 mV, with a mean of -0.006, -0.024 and
++0.018 mV and a sigma of 0.06 to 0.08 mV, and the codes found lie between 26
+and 33. Extracted core, trim reference at vref, 30 samples a corner, from
+``signoff sim signoff/mpd_tia.toml trim --corner tt,slow,fast --samples 30
+--out build/datasheet/trim -j 8`` (scripts/datasheet_curves.py).
 
 Reference and supply noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -240,17 +240,19 @@ doc/failures/trim_mean_after_netlist_change.rst.
      - Mean
      - Range
    * - tt
-     - -0.008
-     - -0.157 to 0.098
+     - -0.001
+     - -0.116 to 0.117
    * - slow
-     - -0.019
-     - -0.122 to 0.071
+     - +0.005
+     - -0.093 to 0.089
    * - fast
-     - +0.007
-     - -0.142 to 0.141
+     - +0.024
+     - -0.135 to 0.139
 
-The row offset_trimmed_mean holds the mean within 0.03 mV at every corner.
-The figures on the extracted core are in the README.
+The row offset_trimmed_mean holds the mean within 0.03 mV at every corner,
+here and on the extracted core; over 100 samples its centre lies within
+0.013 mV of zero (doc/failures/trim_mean_after_netlist_change.rst). The
+figures on the extracted core are in the README.
 
 Noise budget
 ------------

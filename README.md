@@ -25,7 +25,7 @@ The datasheet is doc/datasheet.rst, with its curves in doc/datasheet/. The desig
 
 ## Results
 
-Every figure below is from the `signoff run signoff/mpd_tia.toml` of `.ci/run` on a fresh clone of this tree on 2026-12-25 (the run whose time is given under CI time), and from the `signoff run signoff/mpd_core.toml` of the same `.ci/run` for the mpd_core row, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Where a row takes mismatch samples, the range over the samples is given. The rows from high_gain_typical to sum_leakage are the second range, the power-down and the overload, and the rows from overload_entry to release_delay their transients: a 5 ns step into overload (benches/step.sp) and a wake-up with light (benches/wake_light.sp) in each range, and the release delay on its block bench.
+Every figure below is from the `signoff run signoff/mpd_tia.toml` of `.ci/run` on a fresh clone of this tree on 2026-12-26 (the run whose time is given under CI time), and from the `signoff run signoff/mpd_core.toml` of the same `.ci/run` for the mpd_core row, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Where a row takes mismatch samples, the range over the samples is given. The rows from high_gain_typical to sum_leakage are the second range, the power-down and the overload, and the rows from overload_entry to release_delay their transients: a 5 ns step into overload (benches/step.sp) and a wake-up with light (benches/wake_light.sp) in each range, and the release delay on its block bench.
 
 The op-amp core with its trim DAC and the second output slice (mpd_core) is drawn (doc/layout.rst). Both configurations list it with its layout, so the channel's benches simulate its extracted netlist (Magic, capacitance only), while the bias, gates, clamp, mode gates, trim reference, latch and feedback network, which are not drawn, stay schematic with estimated wire loads. The view column says "extracted core" for such runs. signoff's own table labels these rows "on the schematic", while the cells file of every channel bench in the run holds mpd_core as "extracted by Magic". The block benches, the leakage bench and the headroom bench run on schematics, the headroom bench because its device probes need the schematic's device names (doc/benches.rst). The logic rows come from Icarus (RTL, and the routed netlist for the reset test) and from the kit's OpenROAD flow.
 
@@ -33,19 +33,19 @@ The op-amp core with its trim DAC and the second output slice (mpd_core) is draw
 |---|---|---|---|---|---|---|
 | channel_gain_typical (kOhm) | 24.75 to 25.25 | 24.97 |  |  | extracted core | met |
 | channel_gain, 2 samples (kOhm) | 22 to 28 | 24.93 to 24.99 | 27.16 to 27.22 | 22.68 to 22.73 | extracted core | met |
-| channel_offset, 2 samples (mV) | -0.4 to 0.4 | 0.034 to 0.093 | -0.103 to 0.059 | -0.004 to 0.091 | extracted core | met |
+| channel_offset, 2 samples (mV) | -0.4 to 0.4 | 0.034 to 0.093 | 0.059 to 0.097 | -0.004 to 0.091 | extracted core | met |
 | fuse_offset, 2 samples (mV) | -0.4 to 0.4 | -0.055 to 0.053 | -0.082 to 0.071 | -0.024 to 0.013 | extracted core | met |
 | input_noise, Cpd 1.5 / 3 pF (nA rms) | at most 2.5 | 1.46 / 1.53 | 1.21 / 1.27 | 1.70 / 1.78 | extracted core | met |
 | input_noise_supply, Cpd 1.5 / 3 pF (nA rms) | at most 2.5 | 1.69 / 1.79 | 1.47 / 1.57 | 1.91 / 2.02 | extracted core | met |
 | bandwidth, Cpd 1.5 / 3 pF (MHz) | at least 2 | 3.73 / 3.94 | 2.98 / 3.14 | 4.88 / 5.07 | extracted core | met |
 | peaking, Cpd 1.5 / 3 pF (dB) | under 2 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core | met |
-| phase_margin, Cpd 1.5 / 3 pF (deg) | at least 55 | 78.1 / 73.0 | 89.3 / 84.0 | 67.4 / 62.4 | extracted core | met |
-| model_bandwidth (%) | at most 10 | 0.22 | 1.08 | 1.02 | model against extracted core | met |
-| offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.224 to 0.092 | -0.096 to 0.071 | -0.115 to 0.148 | extracted core | met |
-| offset_trimmed_mean, 30 samples (mV) | -0.03 to 0.03 | -0.025 | -0.0302 | 0.027 | extracted core | missed at slow, pending |
+| phase_margin, Cpd 1.5 / 3 pF (deg) | at least 55 | 78.1 / 73.0 | 89.2 / 84.0 | 67.4 / 62.4 | extracted core | met |
+| model_bandwidth (%) | at most 10 | 0.25 | 1.10 | 1.06 | model against extracted core | met |
+| offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.125 to 0.103 | -0.096 to 0.096 | -0.133 to 0.143 | extracted core | met |
+| offset_trimmed_mean, 30 samples (mV) | -0.03 to 0.03 | -0.006 | -0.024 | +0.018 | extracted core | met |
 | trim_range, 30 samples (mV) | at least 0 | 6.69 to 7.57 | 5.23 to 6.20 | 7.79 to 8.97 | extracted core | met |
 | offset_untrimmed, 30 samples (mV) | reported | -0.14 to 1.05 | -0.04 to 1.14 | 0.27 to 1.45 | extracted core | reported |
-| offset_drift, 30 samples (mV) | at most 1 (stretch) | 0.05 to 0.24 |  |  | extracted core | met |
+| offset_drift, 30 samples (mV) | at most 1 (stretch) | 0.05 to 0.32 |  |  | extracted core | met |
 | nonlinearity (% FS) | at most 0.2 | 0.0015 | 0.0011 | 0.0023 | extracted core | met |
 | output_swing (V) | at least 0.9 | 1.18 | 1.07 | 1.25 | extracted core | met |
 | supply_current (mA) | at most 0.62 | 0.282 |  |  | extracted core | met |
@@ -58,7 +58,7 @@ The op-amp core with its trim DAC and the second output slice (mpd_core) is draw
 | high_peaking, Cpd 1.5 / 3 pF (dB) | under 2 | 0 / 0 | 0 / 0 | 0 / 0 | extracted core | met |
 | high_phase_margin, Cpd 1.5 / 3 pF (deg) | at least 55 | 85.1 / 81.6 | 91.3 / 89.4 | 75.1 / 71.0 | extracted core | met |
 | high_input_noise, Cpd 1.5 / 3 pF (nA rms) | at most 12 | 8.05 / 8.08 | 6.34 / 6.37 | 9.88 / 9.91 | extracted core | met |
-| high_offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.221 to 0.098 | -0.095 to 0.078 | -0.108 to 0.160 | extracted core | met |
+| high_offset_trimmed, 30 samples (mV) | -0.4 to 0.4 | -0.132 to 0.105 | -0.095 to 0.101 | -0.121 to 0.152 | extracted core | met |
 | high_supply_current (mA) | at most 0.62 | 0.603 |  |  | extracted core | met |
 | range_settle (us) | at most 10 | 0.28 | 0.30 | 0.32 | extracted core | met |
 | powerdown_current (uA) | at most 1 | 0.049 |  |  | extracted core | met |
@@ -67,12 +67,12 @@ The op-amp core with its trim DAC and the second output slice (mpd_core) is draw
 | overload_output (mV over full scale) | at least 0 | 5.0 | 5.4 | 4.5 | extracted core | met |
 | overload_recovery (us) | at most 20 | 0.54 | 0.52 | 0.61 | extracted core | met |
 | sum_leakage (nA) | at most 5 |  |  | 2.26 | schematic blocks | met |
-| overload_entry, both ranges, Cpd 1.5 and 3 pF (ns) | at most 20 | 4.66 to 8.82 | 5.04 to 12.05 | 4.60 to 8.11 | extracted core | met |
-| overload_entry_sum, lowest of 4 (V) | at least -0.3 | -0.156 | -0.136 | -0.163 | extracted core | met |
+| overload_entry, both ranges, Cpd 1.5 and 3 pF (ns) | at most 20 | 4.66 to 8.81 | 5.05 to 12.09 | 4.61 to 8.12 | extracted core | met |
+| overload_entry_sum, lowest of 4 (V) | at least -0.3 | -0.156 | -0.138 | -0.163 | extracted core | met |
 | clamp_overshoot, highest of 4 (%) | at most 20 | 4.6 | 2.2 | 9.5 | extracted core | met |
 | overload_margin, worse range (mV) | at least 50 | 69.8 | 66.2 | 63.1 | extracted core | met |
-| wake_output, both ranges, Cpd 1.5 pF (V) | at least -0.1 | -0.032 | -0.039 | -0.023 | extracted core | met |
-| wake_sum, both ranges, Cpd 1.5 pF (V) | at least -0.3 | -0.186 | -0.205 | -0.166 | extracted core | met |
+| wake_output, both ranges, Cpd 1.5 pF (V) | at least -0.1 | -0.031 | -0.039 | -0.022 | extracted core | met |
+| wake_sum, both ranges, Cpd 1.5 pF (V) | at least -0.3 | -0.186 | -0.205 | -0.167 | extracted core | met |
 | release_delay (us) | 1 to 2 | 1.50 | 1.63 | 1.43 | schematic | met |
 | model_bandwidth_high (%) | at most 10 | 1.39 | 3.63 | 1.60 | model against extracted core | met |
 | model_noise (%) | at most 10 | 0.81 | 0.82 | 0.84 | model against extracted core | met |
@@ -82,9 +82,9 @@ The op-amp core with its trim DAC and the second output slice (mpd_core) is draw
 | dac_step (nA) | 94 to 115 | 108.2 | 105.3 | 114.5 | schematic | met |
 | dac_monotonic (LSB) | at least 0.5 | 1.00 | 1.00 | 1.00 | schematic | met |
 | latch_decisions | 0 | 0 | 0 | 0 | schematic | met |
-| latch_offset (mV) | -10 to 10 | 0.98 | 0.25 | 1.71 | schematic | met |
-| midrail_level (mV) | -2 to 2 | -0.04 | -0.10 | -0.44 | schematic | met |
-| midrail_settle (us) | at most 50 | 3.5 | 4.1 | 3.2 | schematic | met |
+| latch_offset (mV) | -10 to 10 | 0.42 | -0.05 | 0.79 | schematic | met |
+| midrail_level (mV) | -2 to 2 | -0.01 | 0.00 | -0.62 | schematic | met |
+| midrail_settle (us) | at most 50 | 4.3 | 5.6 | 4.2 | schematic | met |
 | tgate_ron (Ohm) | at most 500 | 189 | 304 | 163 | schematic | met |
 | logic_bench (failures) | 0 | 0 |  |  | RTL with the model | met |
 | logic_reset (outputs) | 0 | 0 |  |  | RTL and routed netlist | met |
@@ -101,13 +101,13 @@ mpd_core passes the kit's DRC with no error and matches its schematic in LVS, wi
 
 The offsets are after trim unless the row says untrimmed, and fuse_offset is taken after a power-up that loads the trim code from the fuse pins with the clock stopped. The trim search now nulls the offset with the open-loop output at vref, where the channel rests, and a one-unit cell, half a code step, centres the truncating search, so the mean of the trimmed offsets lies within 0.025 mV of zero at tt, slow and fast over 30 samples and within 0.013 mV over 100 (doc/failures/trim_mean_after_netlist_change.rst). The op-amp's open-loop gain is below the 70 dB that the trim budget asked for, and its load stack leaves saturation at ff and 85 C. Both rows are recorded as out of reach after three attempts each (doc/failures/opamp_saturation_margin.rst, doc/failures/opamp_open_loop_gain.rst). signoff/pending holds them and one project entry, overload_margin at the ss_hot_low crossing (42.3 mV against 50 mV, doc/crossings.rst), which holds at tt, slow and fast. With 10 nV/rtHz on vref and 100 nV/rtHz on vdd the noise stays at 2.0 nA at worst. doc/noise_vs_density.csv (`make noise-density`, fast, extracted core) gives the noise against each density.
 
-The crossing corners (ff, 85 C, 1.08 V; ss, 85 C, 1.08 V with wcs passives; ss with bcs passives; ff with wcs passives) are run by `make crossings` and `make crossings-modes` outside CI and recorded in doc/crossings.rst, the loop, trim and mode benches with the extracted core, the block and headroom benches on schematics. There every row of the modes and of the mode transients holds except overload_margin, 42.3 mV against 50 mV at ss_hot_low in the high range (in signoff/pending); the release delay spans 1.21 to 1.72 us. From the earlier `make crossings` run the trimmed offsets lie within 0.17 mV with their means within 0.025 mV, the phase margin is 61.8 degrees at worst, the DAC step lies from 94.4 to 114.5 nA, and saturation_margin and opamp_gain miss as at the fast corner.
+The crossing corners (ff, 85 C, 1.08 V; ss, 85 C, 1.08 V with wcs passives; ss with bcs passives; ff with wcs passives) are run by `make crossings` and `make crossings-modes` outside CI and recorded in doc/crossings.rst, the loop, trim and mode benches with the extracted core, the block and headroom benches on schematics. There every row of the modes and of the mode transients holds except overload_margin, 42.3 mV against 50 mV at ss_hot_low in the high range (in signoff/pending); the release delay spans 1.21 to 1.72 us. From the `make crossings` benches run again with the trim reference at vref, the trimmed offsets lie within 0.154 mV (both ranges) with their means from -0.024 to +0.018 mV, the trim reference within 0.76 mV of vref, the latch's offset within 0.79 mV with no wrong decision, the phase margin is 61.8 degrees at worst, the DAC step lies from 94.4 to 114.5 nA, and saturation_margin and opamp_gain miss as at the fast corner.
 
-The runs of `.ci/run` end as follows. `signoff run signoff/mpd_core.toml` ends with SIGNOFF PASS. `signoff run signoff/mpd_tia.toml` ends with SIGNOFF OPEN (not signed off): 55 of its 58 spec items pass, its five planted faults are caught, and the three rows open are opamp_gain and saturation_margin, which signoff/pending lists as out of reach with their best figures, and offset_trimmed_mean at slow, listed as not met yet. The `--release` runs were not made on this change.
+The runs of `.ci/run` end as follows. `signoff run signoff/mpd_core.toml` ends with SIGNOFF PASS. `signoff run signoff/mpd_tia.toml` ends with SIGNOFF OPEN (not signed off): 56 of its 58 spec items pass, its five planted faults are caught, and the two rows open are opamp_gain and saturation_margin, which signoff/pending lists as out of reach with their best figures. The `--release` runs were not made on this change.
 
 ### CI time
 
-`.ci/run` on a fresh clone of this change (commit a78ce38; the commits after it change only the README), with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 24 min 26 s of wall time, with 7950 s of user and 87 s of system time, 8037 s or 2 h 14 min of CPU time in all, against 7141 s (1 h 59 min) recorded here for the landed channel: 12.5 % more, over the 10 % that this change was allowed. An earlier run of the same benches (commit 1f7270e, which the results table records) took 22 min 50 s and 7470 s (4.6 % more), so the two runs differ by 7 % on this machine with no change in what they simulate. Both ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with three rows open (opamp_gain and saturation_margin out of reach, offset_trimmed_mean at slow not met yet). The two configurations run side by side. The seven channel transients take about 5 minutes each at a 200 ns largest step (10 minutes each at 50 ns before), and the new step and wake benches and the planted release-order fault, whose wake runs take about 3 minutes each at tt and fast, take most of the rest. Spread over 2 cores that CPU time comes to about 67 minutes, inside the 2 hours that CI allows.
+`.ci/run` on a fresh clone of this change (commit 1f8010c; the commits after it change only comments and documents), with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 23 min 27 s of wall time, with 7383 s of user and 91 s of system time, 7473 s or 2 h 5 min of CPU time in all. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with opamp_gain and saturation_margin open. Against the 7141 s (1 h 59 min) recorded here for the landed channel on this machine that is 4.6 % more, inside the 10 % allowed; against the 1 h 50 min (6600 s) that the landed channel took on 2 cores it is 13 % more, and this change was not run on 2 cores. Two earlier runs of the mode transients on this machine took 7470 s and 8037 s, so runs of the same benches differ by some 7 % here. The trim and drift decks now leave out the first Newton run of each operating point, which takes about a quarter off their 120 runs at tt, while the trim latch, slower with its inputs at vref, and the model bench's longer latch staircase add some back. The seven channel transients take about 3.5 minutes of CPU each at a 200 ns largest step; 500 ns and 1 us were tried and stopped at clock edges (doc/benches.rst). Spread over 2 cores that CPU time comes to about 62 minutes, inside the 2 hours that CI allows.
 
 ## Use
 
