@@ -27,7 +27,4 @@ xcb1 mid vss cap_cmim w=26u l=26u                         $ unit
 xcb2 mid vss cap_cmim w=26u l=26u                         $ unit
 xcb3 mid vss cap_cmim w=26u l=26u                         $ unit
 
-* WIRE LOADS
-xw1 mid vss cparasitic c=10f
-
 .ends mpd_midrail
