@@ -30,5 +30,11 @@ xbn clear_n out_n vdd vss sg13g2_buf_1
 xs q set_n qb vdd vss sg13g2_nand2_1
 xr qb clear_n q vdd vss sg13g2_nand2_1
 
+* WIRE LOADS
+xw1 out_p vss cparasitic c=2f
+xw2 out_n vss cparasitic c=2f
+xw3 di_p vss cparasitic c=1f
+xw4 di_n vss cparasitic c=1f
+xw5 q vss cparasitic c=5f
 
 .ends mpd_latch

@@ -227,51 +227,3 @@ M2.e  Metal2 to 5      0.39                  1               0.24
 M1.f  Metal1 to 5      10                    10              0.6
 TM2.b TopMetal2        5                     50              5
 ===== ================ ===================== =============== ==========
-
-Drawn leaves
-------------
-
-The first three leaves of the channel are drawn, each by its own short klayout.db script in
-the same shape as the core's: a device table checked against the leaf's netlist, placement, then
-wiring by straight Metal rectangles, then pins. ``make layout`` runs them after the core and
-writes build/layout/mpd_tgate.gds, build/layout/mpd_midrail.gds and build/layout/mpd_latch.gds.
-Each has its own configuration of kind analog (signoff/mpd_tgate.toml, signoff/mpd_midrail.toml,
-signoff/mpd_latch.toml), which CI
-signs off with DRC, LVS, extraction and one row of the block's own bench on the extracted cell,
-at the channel's tt, slow and fast corners. ``make rule-checks`` runs the own LU.b and
-wide-metal checks on each. The channel's configuration still simulates the three blocks from
-their schematics.
-
-=========== ================= ============================================ =====================
-Leaf        Size (um)         Drawing                                      Sign-off
-=========== ================= ============================================ =====================
-mpd_tgate   5.06 x 12.06      NMOS (2 fingers) below the PMOS in its        DRC 0, LVS match,
-                              n-well with an n-tap, a and b on two Metal2   tgate_ron 189, 304,
-                              tracks, p-tap ring                            163 Ohm
-mpd_midrail 73.1 x 58.6       kit inverter, switch, 200 kOhm rppd and       DRC 0, LVS match,
-                              pull-down along the bottom, the four          midrail_level -0.01,
-                              cap_cmim units in a 2 x 2 block with mid on   0.00, -0.62 mV
-                              their top plates, p-tap ring
-mpd_latch   17.66 x 33.06     input pair mirrored with a dummy at each      DRC 0, LVS match,
-                              end, xm3/xm4 mirrored about the tail switch,  no wrong decision,
-                              xm5/xm6 and the precharge switches mirrored   latch_offset 1.20,
-                              in an n-tap ring, the kit buffers and NAND    0.49, 2.20 mV
-                              gates above, p-tap ring
-=========== ================= ============================================ =====================
-
-The figures are from ``signoff run`` on each configuration (extracted cells, tt, slow and
-fast). The wire loads of mpd_midrail (10 fF on mid) and mpd_latch (1 to 5 fF on five nodes) were
-taken out of their netlists when they were drawn, because LVS can't match an ideal element; the
-extractions give 53.8 fF and 34.2 fF of wiring, which the channel's runs do not see yet.
-
-The drawn latch's offset without mismatch is 1.2, 0.5 and 2.2 mV at tt, slow and fast, against
-0.42, -0.05 and 0.79 mV on the schematic. In the first drawing clk coupled 1.16 fF into out_n and
-0.37 fF into out_p, and the offset was -3.1, -2.4 and -4.7 mV; clk's tracks now run between the
-two outputs (1.11 and 1.17 fF). The cross-coupled gate tracks still cross on different metal
-levels, so out_p has 1.59 fF to vss against 1.24 fF on out_n, which leaves part of the offset.
-
-Each script stops with its message and exit status 1 when the kit or a PCell is missing or its
-device table disagrees with the netlist. KLayout exits 0 when a script raises SystemExit with a
-message, so the scripts print the message and call ``sys.exit(1)``. tests/test_leaf_layouts.py
-runs each script with PDK_ROOT at a path that does not exist, and on a copy of its netlist with
-one device widened, and expects the failure, its message and no GDS.

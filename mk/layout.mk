@@ -1,7 +1,7 @@
 # LAYOUT OF THE OP-AMP CORE AND THE DRAWN LEAVES
 LAYOUT_BUILD := build/layout
 LAYOUT_GDS := $(LAYOUT_BUILD)/mpd_core.gds
-LEAVES := mpd_tgate mpd_midrail mpd_latch
+LEAVES := mpd_tgate mpd_midrail
 LEAF_GDS := $(LEAVES:%=$(LAYOUT_BUILD)/%.gds)
 LAYOUT_PNG := doc/mpd_core_layout.png
 KLAYOUT ?= klayout

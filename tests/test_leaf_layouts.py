@@ -6,7 +6,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEAVES = ["mpd_tgate", "mpd_midrail", "mpd_latch"]
+LEAVES = ["mpd_tgate", "mpd_midrail"]
 KIT_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
