@@ -227,3 +227,44 @@ M2.e  Metal2 to 5      0.39                  1               0.24
 M1.f  Metal1 to 5      10                    10              0.6
 TM2.b TopMetal2        5                     50              5
 ===== ================ ===================== =============== ==========
+
+Drawn leaves
+------------
+
+The first two leaves of the channel are drawn, each by its own short klayout.db script in the
+same shape as the core's: a device table checked against the leaf's netlist, placement, then
+wiring by straight Metal rectangles, then pins. ``make layout`` runs them after the core and
+writes build/layout/mpd_tgate.gds and build/layout/mpd_midrail.gds. Each has its own
+configuration of kind analog (signoff/mpd_tgate.toml, signoff/mpd_midrail.toml), which CI
+signs off with DRC, LVS, extraction and one row of the block's own bench on the extracted cell,
+at the channel's tt, slow and fast corners. ``make rule-checks`` runs the own LU.b and
+wide-metal checks on both. The channel's configuration still simulates both blocks from their
+schematics.
+
+=========== ================= ============================================ =====================
+Leaf        Size (um)         Drawing                                      Sign-off
+=========== ================= ============================================ =====================
+mpd_tgate   5.06 x 12.06      NMOS (2 fingers) below the PMOS in its        DRC 0, LVS match,
+                              n-well with an n-tap, a and b on two Metal2   tgate_ron 189, 304,
+                              tracks, p-tap ring                            163 Ohm
+mpd_midrail 73.1 x 58.6       kit inverter, switch, 200 kOhm rppd and       DRC 0, LVS match,
+                              pull-down along the bottom, the four          midrail_level -0.01,
+                              cap_cmim units in a 2 x 2 block with mid on   0.00, -0.62 mV
+                              their top plates, p-tap ring
+=========== ================= ============================================ =====================
+
+The figures are from ``signoff run signoff/mpd_tgate.toml`` and ``signoff run
+signoff/mpd_midrail.toml`` (extracted cells, tt, slow and fast). mpd_midrail's wire load (10 fF
+on mid) was taken out of its netlist when it was drawn, because LVS can't match an ideal element;
+the extraction gives 53.8 fF of wiring in the cell, which the channel's runs do not see yet.
+
+Each script stops with its message and exit status 1 when the kit or a PCell is missing or its
+device table disagrees with the netlist. KLayout exits 0 when a script raises SystemExit with a
+message, so the scripts print the message and call ``sys.exit(1)``. tests/test_leaf_layouts.py
+runs each script with PDK_ROOT at a path that does not exist, and on a copy of its netlist with
+one device widened, and expects the failure, its message and no GDS.
+
+A first drawing of the trim latch (mpd_latch) passed its own DRC, LVS and rows, but with its
+wire loads taken out of circuits/mpd_latch.sp the channel's wake bench with light on lost its
+operating point at slow (doc/failures/wake_light_operating_point.rst), so the latch stays a
+schematic with its wire loads for now.

@@ -27,7 +27,7 @@ The datasheet is doc/datasheet.rst, with its curves in doc/datasheet/. The desig
 
 Every figure below is from the `signoff run signoff/mpd_tia.toml` of `.ci/run` on a fresh clone of this tree on 2026-12-26 (the run whose time is given under CI time), and from the `signoff run signoff/mpd_core.toml` of the same `.ci/run` for the mpd_core row, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Where a row takes mismatch samples, the range over the samples is given. The rows from high_gain_typical to sum_leakage are the second range, the power-down and the overload, and the rows from overload_entry to release_delay their transients: a 5 ns step into overload (benches/step.sp) and a wake-up with light (benches/wake_light.sp) in each range, and the release delay on its block bench.
 
-The op-amp core with its trim DAC and the second output slice (mpd_core) is drawn (doc/layout.rst). Both configurations list it with its layout, so the channel's benches simulate its extracted netlist (Magic, capacitance only), while the bias, gates, clamp, mode gates, trim reference, latch and feedback network, which are not drawn, stay schematic with estimated wire loads. The view column says "extracted core" for such runs. signoff's own table labels these rows "on the schematic", while the cells file of every channel bench in the run holds mpd_core as "extracted by Magic". The block benches, the leakage bench and the headroom bench run on schematics, the headroom bench because its device probes need the schematic's device names (doc/benches.rst). The logic rows come from Icarus (RTL, and the routed netlist for the reset test) and from the kit's OpenROAD flow.
+The op-amp core with its trim DAC and the second output slice (mpd_core) is drawn (doc/layout.rst). Both configurations list it with its layout, so the channel's benches simulate its extracted netlist (Magic, capacitance only), while the bias, gates, clamp, mode gates, trim reference, latch and feedback network stay schematic with estimated wire loads. The sensing-gate switch (mpd_tgate) and the trim reference (mpd_midrail) are drawn as the first leaves and signed off on their own (signoff/mpd_tgate.toml, signoff/mpd_midrail.toml, doc/layout.rst), but the channel's runs do not use their layouts yet. The view column says "extracted core" for such runs. signoff's own table labels these rows "on the schematic", while the cells file of every channel bench in the run holds mpd_core as "extracted by Magic". The block benches, the leakage bench and the headroom bench run on schematics, the headroom bench because its device probes need the schematic's device names (doc/benches.rst). The logic rows come from Icarus (RTL, and the routed netlist for the reset test) and from the kit's OpenROAD flow.
 
 | Row | Limit | tt | slow | fast | View | Status |
 |---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ The overload clamp's slew boost and the release delay cost little on the rows th
 
 The low range keeps its figures with the new switches, clamp and slice on its nodes. Against the landed channel (extracted core, before the modes) the worst input noise is 1.78 nA against 1.77 nA, the worst bandwidth 2.98 MHz against 2.96 MHz, and the worst phase margin 62.4 degrees against 63.4 degrees, at fast with 3 pF. The margin lost is the off capacitance of S2 and the clamp on sum.
 
-mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 26624 um2 (23102 um2 before the second slice). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation. The trim logic routes with no violation in the kit's stock OpenROAD flow at a 20 ns clock, with a 5 % derate at the slow and fast Liberty corners (doc/flow.rst, doc/logic_routed.png). The six planted faults are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, Cf drawn at twice its area fails bandwidth (and moves the model's bw_mhz with it, doc/model.rst), each bit decided by its last vote instead of the majority fails logic_bench, the Kelvin gate TG3 wired to sum instead of y fails range_ratio, the DAC's bit 3 drawn onto the wrong loads fails LVS, and sum released on enable with the bias instead of after the release delay fails wake_sum (tests/faults/sum_released_with_bias.patch).
+mpd_core passes the kit's DRC with no error and matches its schematic in LVS, with an area of 26624 um2 (23102 um2 before the second slice). Its own checks of LU.b and the wide-metal spacing (`make rule-checks`) find no violation, on the core and on the two drawn leaves. The trim logic routes with no violation in the kit's stock OpenROAD flow at a 20 ns clock, with a 5 % derate at the slow and fast Liberty corners (doc/flow.rst, doc/logic_routed.png). The six planted faults are caught: the sensing-gate switch's NMOS at the kit's minimum width fails tgate_ron, Cf drawn at twice its area fails bandwidth (and moves the model's bw_mhz with it, doc/model.rst), each bit decided by its last vote instead of the majority fails logic_bench, the Kelvin gate TG3 wired to sum instead of y fails range_ratio, the DAC's bit 3 drawn onto the wrong loads fails LVS, and sum released on enable with the bias instead of after the release delay fails wake_sum (tests/faults/sum_released_with_bias.patch).
 
 The offsets are after trim unless the row says untrimmed, and fuse_offset is taken after a power-up that loads the trim code from the fuse pins with the clock stopped. The trim search now nulls the offset with the open-loop output at vref, where the channel rests, and a one-unit cell, half a code step, centres the truncating search, so the mean of the trimmed offsets lies within 0.025 mV of zero at tt, slow and fast over 30 samples and within 0.013 mV over 100 (doc/failures/trim_mean_after_netlist_change.rst). The op-amp's open-loop gain is below the 70 dB that the trim budget asked for, and its load stack leaves saturation at ff and 85 C. Both rows are recorded as out of reach after three attempts each (doc/failures/opamp_saturation_margin.rst, doc/failures/opamp_open_loop_gain.rst). signoff/pending holds them and one project entry, overload_margin at the ss_hot_low crossing (42.3 mV against 50 mV, doc/crossings.rst), which holds at tt, slow and fast. With 10 nV/rtHz on vref and 100 nV/rtHz on vdd the noise stays at 2.0 nA at worst. doc/noise_vs_density.csv (`make noise-density`, fast, extracted core) gives the noise against each density.
 
@@ -117,7 +117,7 @@ The main job, a whole trim search and a full-scale step of the channel at the ty
 
     make channel
 
-The drawn core, its picture and the own rule checks:
+The drawn core and leaves, the core's picture and the own rule checks:
 
     make layout
     make layout-png
