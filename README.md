@@ -25,7 +25,7 @@ The datasheet is doc/datasheet.rst, with its curves in doc/datasheet/. The desig
 
 ## Results
 
-Every figure below is from the `signoff run signoff/mpd_tia.toml` of `.ci/run` on a fresh clone of this tree on 2026-12-26 (the run whose time is given under CI time), and from the `signoff run signoff/mpd_core.toml` of the same `.ci/run` for the mpd_core row, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Where a row takes mismatch samples, the range over the samples is given. The rows from high_gain_typical to sum_leakage are the second range, the power-down and the overload, and the rows from overload_entry to release_delay their transients: a 5 ns step into overload (benches/step.sp) and a wake-up with light (benches/wake_light.sp) in each range, and the release delay on its block bench.
+Every figure below is from the `signoff run signoff/mpd_tia.toml` of `.ci/run` on a fresh clone of commit 1f8010c on 2026-12-26 (the run whose time is given under CI time), and from the `signoff run signoff/mpd_core.toml` of the same `.ci/run` for the mpd_core row, at tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). Where a row takes mismatch samples, the range over the samples is given. The rows from high_gain_typical to sum_leakage are the second range, the power-down and the overload, and the rows from overload_entry to release_delay their transients: a 5 ns step into overload (benches/step.sp) and a wake-up with light (benches/wake_light.sp) in each range, and the release delay on its block bench.
 
 The op-amp core with its trim DAC and the second output slice (mpd_core) is drawn (doc/layout.rst). Both configurations list it with its layout, so the channel's benches simulate its extracted netlist (Magic, capacitance only), while the bias, gates, clamp, mode gates, trim reference, latch and feedback network stay schematic with estimated wire loads. The sensing-gate switch (mpd_tgate) and the trim reference (mpd_midrail) are drawn as the first leaves and signed off on their own (signoff/mpd_tgate.toml, signoff/mpd_midrail.toml, doc/layout.rst), but the channel's runs do not use their layouts yet. The view column says "extracted core" for such runs. signoff's own table labels these rows "on the schematic", while the cells file of every channel bench in the run holds mpd_core as "extracted by Magic". The block benches, the leakage bench and the headroom bench run on schematics, the headroom bench because its device probes need the schematic's device names (doc/benches.rst). The logic rows come from Icarus (RTL, and the routed netlist for the reset test) and from the kit's OpenROAD flow.
 
@@ -103,11 +103,11 @@ The offsets are after trim unless the row says untrimmed, and fuse_offset is tak
 
 The crossing corners (ff, 85 C, 1.08 V; ss, 85 C, 1.08 V with wcs passives; ss with bcs passives; ff with wcs passives) are run by `make crossings` and `make crossings-modes` outside CI and recorded in doc/crossings.rst, the loop, trim and mode benches with the extracted core, the block and headroom benches on schematics. There every row of the modes and of the mode transients holds except overload_margin, 42.3 mV against 50 mV at ss_hot_low in the high range (in signoff/pending); the release delay spans 1.21 to 1.72 us. From the `make crossings` benches run again with the trim reference at vref, the trimmed offsets lie within 0.154 mV (both ranges) with their means from -0.024 to +0.018 mV, the trim reference within 0.76 mV of vref, the latch's offset within 0.79 mV with no wrong decision, the phase margin is 61.8 degrees at worst, the DAC step lies from 94.4 to 114.5 nA, and saturation_margin and opamp_gain miss as at the fast corner.
 
-The runs of `.ci/run` end as follows. `signoff run signoff/mpd_core.toml` ends with SIGNOFF PASS. `signoff run signoff/mpd_tia.toml` ends with SIGNOFF OPEN (not signed off): 56 of its 58 spec items pass, its five planted faults are caught, and the two rows open are opamp_gain and saturation_margin, which signoff/pending lists as out of reach with their best figures. The `--release` runs were not made on this change.
+The runs of `.ci/run` end as follows. `signoff run signoff/mpd_core.toml` ends with SIGNOFF PASS, and so do the drawn leaves' `signoff run signoff/mpd_tgate.toml` and `signoff run signoff/mpd_midrail.toml`. `signoff run signoff/mpd_tia.toml` ends with SIGNOFF OPEN (not signed off): 56 of its 58 spec items pass, its five planted faults are caught, and the two rows open are opamp_gain and saturation_margin, which signoff/pending lists as out of reach with their best figures. The `--release` runs were not made on this change.
 
 ### CI time
 
-`.ci/run` on a fresh clone of this change (commit 1f8010c; the commits after it change only comments and documents), with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 23 min 27 s of wall time, with 7383 s of user and 91 s of system time, 7473 s or 2 h 5 min of CPU time in all. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with opamp_gain and saturation_margin open. Against the 7141 s (1 h 59 min) recorded here for the landed channel on this machine that is 4.6 % more, inside the 10 % allowed; against the 1 h 50 min (6600 s) that the landed channel took on 2 cores it is 13 % more, and this change was not run on 2 cores. Two earlier runs of the mode transients on this machine took 7470 s and 8037 s, so runs of the same benches differ by some 7 % here. The trim and drift decks now leave out the first Newton run of each operating point, which takes about a quarter off their 120 runs at tt, while the trim latch, slower with its inputs at vref, and the model bench's longer latch staircase add some back. The seven channel transients take about 3.5 minutes of CPU each at a 200 ns largest step; 500 ns and 1 us were tried and stopped at clock edges (doc/benches.rst). Spread over 2 cores that CPU time comes to about 62 minutes, inside the 2 hours that CI allows.
+`.ci/run` on a fresh clone of this change (commit 1f8010c; the commits after it change only comments and documents), with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 23 min 27 s of wall time, with 7383 s of user and 91 s of system time, 7473 s or 2 h 5 min of CPU time in all. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with opamp_gain and saturation_margin open. Against the 7141 s (1 h 59 min) recorded here for the landed channel on this machine that is 4.6 % more, inside the 10 % allowed; against the 1 h 50 min (6600 s) that the landed channel took on 2 cores it is 13 % more, and this change was not run on 2 cores. Two earlier runs of the mode transients on this machine took 7470 s and 8037 s, so runs of the same benches differ by some 7 % here. The trim and drift decks now leave out the first Newton run of each operating point, which takes about a quarter off their 120 runs at tt, while the trim latch, slower with its inputs at vref, and the model bench's longer latch staircase add some back. The seven channel transients take about 3.5 minutes of CPU each at a 200 ns largest step; 500 ns and 1 us were tried and stopped at clock edges (doc/benches.rst). Spread over 2 cores that CPU time comes to about 62 minutes, inside the 2 hours that CI allows. The two drawn leaves came after that run. `.ci/run` on a fresh clone of commit 5217782, which adds them, and whose later commits change only documents, also ended with exit code 0, with SIGNOFF PASS for mpd_core, mpd_tgate and mpd_midrail and SIGNOFF OPEN for mpd_tia (56 of 58, the same two rows open); it took 29 min 14 s and 9235 s of CPU, but other simulations shared the machine for most of it, so those times are not CI's own.
 
 ## Use
 
