@@ -62,7 +62,7 @@ those that every channel testbench applies (doc/benches.rst).
    * - vdd
      - supply
      - 1.08 to 1.32 V
-     - 0.280 mA at tt in the low range, 0.600 mA in the high range, 0.010 uA in power-down
+     - 0.282 mA at tt in the low range, 0.603 mA in the high range, 0.049 uA in power-down (run at tt only)
    * - vss
      - ground
      - 0 V
@@ -137,7 +137,7 @@ Modes
    * - 0
      - any
      - any
-     - power-down, sum and out at vss, no current from vdd
+     - power-down, sum and out at vss, leakage only from vdd
      - none
 
 The trim logic takes the same enable. enable low aborts a search at once,
@@ -871,6 +871,9 @@ At test:
    offset read now is the trimmed offset.
 #. Read code[5:0], program it into the fuses, and stop the clock.
 
+The trimmed offset holds at the temperature and supply of the search; for a
+code held over temperature only offset_drift applies.
+
 At every power-up in the field the fuses drive fuse_code and fuse_load is
 held high. The code pins then show the fuse code at once, trim_en and done
 stay low, and the clock can stay stopped, which is the state of the
@@ -890,8 +893,8 @@ The offsets of the datasheet are taken at these points:
    * - offset_untrimmed
      - before trim, code 100000, loop closed
      - trim (operating points, 30 samples)
-   * - offset_trimmed, trim_range
-     - after the search
+   * - offset_trimmed, high_offset_trimmed, trim_range
+     - after a search at the same corner
      - trim (the same search by operating points)
    * - channel_offset
      - after the search by the channel's own latch and logic
@@ -900,17 +903,18 @@ The offsets of the datasheet are taken at these points:
      - after a power-up with the fuse code and the clock stopped
      - fuse (transient, code from the search)
    * - offset_drift
-     - after a trim at 27 C, from -40 to 85 C
+     - after a search at 27 C, code held, -40 to 85 C, tt process only
      - drift
 
-In the release run (extracted core), the offset before trim lies from -0.19
-to 1.61 mV over 30 samples a corner (offset_untrimmed). After the search it
-lies from -0.236 to 0.094 mV (offset_trimmed, 30 samples a corner), after the
-channel's own latch and logic have searched in transient from -0.145 to
--0.008 mV (channel_offset, 2 samples a corner), and after a power-up from the
-fuse code with the clock stopped from -0.175 to -0.009 mV (fuse_offset,
-2 samples a corner). After a trim at 27 C the offset stays within 0.24 mV
-from -40 to 85 C (offset_drift, tt, 30 samples).
+In the run that the results table records (extracted core), the offset
+before trim lies from -0.14 to 1.45 mV over 30 samples a corner
+(offset_untrimmed). After a search at the same corner it lies from -0.133 to
+0.143 mV (offset_trimmed, 30 samples a corner), after the channel's own latch
+and logic have searched in transient from -0.004 to 0.097 mV (channel_offset,
+2 samples a corner), and after a power-up from the fuse code with the clock
+stopped from -0.082 to 0.071 mV (fuse_offset, 2 samples a corner). After a
+trim at 27 C the offset stays within 0.32 mV from -40 to 85 C on the tt
+process (offset_drift, 30 samples). The slow and fast processes were not run.
 
 Integration
 -----------
@@ -968,10 +972,11 @@ needed:
 #. enable falls. The bias lines go to their off rails at once, the ibias pin
    is shunted to vss, and sum and out are tied to vss. The chip's bias source
    may stay on, and its current then flows to vss, not from vdd.
-#. The channel draws 0.010 uA from vdd at tt (powerdown_current). The
-   photodiode sits at zero bias with the laser on, and with 280 uA flowing
-   sum and out stay within 31.5 mV of vss at every corner and 38.0 mV at the
-   crossings (powerdown_clamp).
+#. The channel draws 0.049 uA from vdd at tt (powerdown_current, extracted
+   core); the power-down current was run at tt only. The photodiode sits at
+   zero bias with the laser on, and with 280 uA flowing sum and out stay
+   within 31.5 mV of vss at every corner and 38.0 mV at the crossings
+   (powerdown_clamp).
 #. A search in progress is aborted, trim_en and done fall, and the code
    returns to the one held before the search. A fuse load still works while
    enable is low.
@@ -1046,10 +1051,11 @@ Ranges
 
 high_range may change at any time outside trim. The output settles within
 1 mV in 0.32 us at worst after a change at 28 uA (range_settle). One trim,
-taken in the low range, serves both ranges: the trimmed offset read in the
-high range stays within 0.14 mV (high_offset_trimmed). The high range's
-transimpedance is a tenth of the low range's within 0.29 % (range_ratio),
-because Rf2 is nine copies of the Rf unit.
+taken in the low range, serves both ranges: after a search at the same
+corner the trimmed offset read in the high range stays within 0.152 mV
+(high_offset_trimmed). The high range's transimpedance is a tenth of the low
+range's within 0.29 % (range_ratio), because Rf2 is nine copies of the Rf
+unit.
 
 Real-number model
 ~~~~~~~~~~~~~~~~~

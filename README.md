@@ -1,6 +1,6 @@
 # Monitor-photodiode transimpedance channel
 
-A trimmed, low-noise transimpedance channel for the monitor photodiode of a laser driver, in IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim) at 1.2 V. It turns 0 to 28 uA of photocurrent into 0.2 V + 25 kOhm x Ipd for the chip's monitor ADC (2 pF), with an integrated input noise under 2.5 nA rms from 1 kHz to 2 MHz. A second range takes 0 to 280 uA at 2.5 kOhm for high-power lasers, and a power-down stops every current with the photodiode held at zero bias. A 6-bit current DAC, searched by on-chip logic through a StrongARM latch, trims the input offset.
+A trimmed, low-noise transimpedance channel for the monitor photodiode of a laser driver, in IHP SG13G2 (sg13_lv MOS, rppd, cap_cmim) at 1.2 V. It turns 0 to 28 uA of photocurrent into 0.2 V + 25 kOhm x Ipd for the chip's monitor ADC (2 pF), with an integrated input noise under 2.5 nA rms from 1 kHz to 2 MHz. A second range takes 0 to 280 uA at 2.5 kOhm for high-power lasers, and a power-down leaves only leakage from vdd, with the photodiode held at zero bias. A 6-bit current DAC, searched by on-chip logic through a StrongARM latch, trims the input offset.
 
 ```
                Cf1 2 pF   Rf1 25 kOhm            Cf2 6 pF   Rf2 25/9 kOhm
