@@ -260,9 +260,11 @@ the extraction gives 53.8 fF of wiring in the cell, which the channel's runs do 
 
 Each script stops with its message and exit status 1 when the kit or a PCell is missing or its
 device table disagrees with the netlist. KLayout exits 0 when a script raises SystemExit with a
-message, so the scripts print the message and call ``sys.exit(1)``. tests/test_leaf_layouts.py
-runs each script with PDK_ROOT at a path that does not exist, and on a copy of its netlist with
-one device widened, and expects the failure, its message and no GDS.
+message, so the scripts print the message and call ``sys.exit(1)``; layout/mpd_core.py did raise
+SystemExit, and so exited 0 with no message when KLAYOUT_PATH did not name the kit or its table
+disagreed with circuits/mpd_opamp.sp, and now stops the same way. tests/test_layout_scripts.py
+runs the three scripts with PDK_ROOT at a path that does not exist, and on a copy of the netlist
+with one device widened, and expects the failure, its message and no GDS.
 
 A first drawing of the trim latch (mpd_latch) passed its own DRC, LVS and rows, but with its
 wire loads taken out of circuits/mpd_latch.sp the channel's wake bench with light on lost its

@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -40,6 +41,13 @@ LOGIC = ["high", "highb"]              # tracks and spines at the minimum width
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build/layout/mpd_core.gds")
 OPAMP_GDS = os.path.join(ROOT, "build/layout/mpd_opamp.gds")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+
+
+def stop(message):
+    # KLayout exits 0 on SystemExit with a message, so print it and exit with a status instead.
+    print(f"layout/mpd_core.py: {message}", file=sys.stderr)
+    sys.exit(1)
 
 # LAYERS
 LAYERS = {
@@ -100,7 +108,7 @@ def check_netlist(path):
         if name not in drawn and "cparasitic" not in fields:
             errors.append(f"{name} is in the netlist but not drawn")
     if errors:
-        raise SystemExit("layout/mpd_core.py: table out of date with " + path + "\n  " + "\n  ".join(errors))
+        stop("table out of date with " + path + "\n  " + "\n  ".join(errors))
 
 
 class Drawing:
@@ -134,7 +142,7 @@ class Drawing:
         if key not in self.pcells:
             cell = self.layout.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
             if cell is None:
-                raise SystemExit(f"layout/mpd_core.py: no PCell {name} in SG13_dev")
+                stop(f"no PCell {name} in SG13_dev, so KLAYOUT_PATH must name the kit's klayout folder")
             self.pcells[key] = cell
         return self.pcells[key]
 
@@ -163,7 +171,7 @@ class Unit:
         self.stripes = [b for b in drawing.shapes_of(self.cell, "m1") if b.height() >= self.height - 1e-6]
         self.gates = [b for b in drawing.shapes_of(self.cell, "poly") if b.height() > self.height]
         if len(self.stripes) != ng + 1 or len(self.gates) != ng:
-            raise SystemExit(f"layout/mpd_core.py: unexpected {kind} PCell for ng={ng}")
+            stop(f"unexpected {kind} PCell for ng={ng}")
 
 
 def unit_count(names, wanted):
@@ -219,7 +227,7 @@ class Row:
             if unit.device == device:
                 return x + unit.width / 2
             x += unit.width + UNIT_GAP
-        raise SystemExit(f"layout/mpd_core.py: no {device} in the row")
+        stop(f"no {device} in the row")
 
     def draw(self, x0, y0, placed):
         """Place the row with its Activ bottom at y0 and return (net, y, [x of vias]) for every track."""
@@ -354,7 +362,7 @@ def draw_opamp(layout):
     # input pair, ABBA over BAAB
     pair_units = unit_count(["m1", "m2"], PAIR_UNITS)
     if pair_units % 2:
-        raise SystemExit("layout/mpd_core.py: M1 and M2 need an even number of fingers for two rows")
+        stop("M1 and M2 need an even number of fingers for two rows")
     pair_rows = []
     for flip in (False, True):
         names = pattern("m1", "m2", pair_units, flip)
@@ -871,6 +879,8 @@ def draw_core(layout, opamp, opamp_ports):
 
 
 def main():
+    if not os.path.isdir(KIT):
+        stop(f"no kit at {KIT}, so PDK_ROOT must name the kit's folder")
     check_netlist(os.path.join(ROOT, "circuits/mpd_opamp.sp"))
     layout = db.Layout()
     layout.dbu = 0.001
