@@ -113,7 +113,7 @@ def test_missing_layout_rule_is_caught(fresh_copy, tmp_path):
 
 
 def test_layout_without_the_kit_fails(fresh_copy, tmp_path):
-    """KLayout exits 0 when its script stops, so make layout must see that no GDS was written."""
+    """make layout must fail, with the core script's message naming the missing kit."""
     copy = tmp_path / "clone"
     shutil.copytree(fresh_copy, copy)
     environment = {name: value for name, value in os.environ.items()
@@ -121,4 +121,6 @@ def test_layout_without_the_kit_fails(fresh_copy, tmp_path):
     run = subprocess.run(["make", "layout", "PDK_ROOT=/nokit"], cwd=copy, env=environment,
                          capture_output=True, text=True, timeout=120)
     assert run.returncode != 0
-    assert "wrote no build/layout/mpd_core.gds" in run.stdout + run.stderr
+    message = run.stdout + run.stderr
+    assert "layout/mpd_core.py: no kit at /nokit/ihp-sg13g2" in message
+    assert not (copy / "build" / "layout" / "mpd_core.gds").exists()

@@ -26,5 +26,8 @@ stderr and calls ``sys.exit(1)``, as the leaf scripts already did, and checks
 that PDK_ROOT names the kit before it reads anything. tests/test_layout_scripts.py
 now runs mpd_core.py with the kit missing and with a device widened in a copy
 of circuits/mpd_opamp.sp; both tests failed on the old script and pass on
-the new one. The GDS that the script writes is the same as before
+the new one. The make test of a missing kit (tests/test_make_targets.py)
+had looked for make's own message that no GDS was written, which the script
+now pre-empts; it now looks for the script's message naming the missing kit
+and for no GDS. The GDS that the script writes is the same as before
 (klayout.db LayoutDiff).
