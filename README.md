@@ -107,7 +107,7 @@ The runs of `.ci/run` end as follows. `signoff run signoff/mpd_core.toml` ends w
 
 ### CI time
 
-`.ci/run` on a fresh clone of this change (commit 1f8010c; the commits after it change only comments and documents), with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 23 min 27 s of wall time, with 7383 s of user and 91 s of system time, 7473 s or 2 h 5 min of CPU time in all. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with opamp_gain and saturation_margin open. Against the 7141 s (1 h 59 min) recorded here for the landed channel on this machine that is 4.6 % more, inside the 10 % allowed; against the 1 h 50 min (6600 s) that the landed channel took on 2 cores it is 13 % more, and this change was not run on 2 cores. Two earlier runs of the mode transients on this machine took 7470 s and 8037 s, so runs of the same benches differ by some 7 % here. The trim and drift decks now leave out the first Newton run of each operating point, which takes about a quarter off their 120 runs at tt, while the trim latch, slower with its inputs at vref, and the model bench's longer latch staircase add some back. The seven channel transients take about 3.5 minutes of CPU each at a 200 ns largest step; 500 ns and 1 us were tried and stopped at clock edges (doc/benches.rst). Spread over 2 cores that CPU time comes to about 62 minutes, inside the 2 hours that CI allows. The two drawn leaves came after that run. `.ci/run` on a fresh clone of commit 5217782, which adds them, and whose later commits change only documents, also ended with exit code 0, with SIGNOFF PASS for mpd_core, mpd_tgate and mpd_midrail and SIGNOFF OPEN for mpd_tia (56 of 58, the same two rows open); it took 29 min 14 s and 9235 s of CPU, but other simulations shared the machine for most of it, so those times are not CI's own. A last run on a fresh clone of commit 1e476f5, the same code, with the machine otherwise idle, ended the same way with exit code 0 in 25 min 49 s of wall time and 8119 s of CPU (8022 s user, 97 s system), 13.7 % over the landed 7141 s; the two leaf configurations and the tests of the leaf scripts take part of the growth over the 7473 s above, and runs here differ by some 7 %. The datasheet corrections of commit a75c20a change only documents; `.ci/run` on a fresh clone of it, with shared/ beside it and an empty HOME, ran under `/usr/bin/time -v` with the machine otherwise idle and ended with exit code 0 in 23 min 57 s of wall time and 7621 s of CPU (7503 s user, 118 s system), with SIGNOFF PASS for mpd_core, mpd_tgate and mpd_midrail and SIGNOFF OPEN for mpd_tia (56 of 58, the same two rows open, 5 of 5 faults caught).
+`.ci/run` on a fresh clone of this change (commit 1f8010c; the commits after it change only comments and documents), with shared/ beside it, an empty HOME and CI=true, ran under `/usr/bin/time -v` on the 8 cores of this machine in 23 min 27 s of wall time, with 7383 s of user and 91 s of system time, 7473 s or 2 h 5 min of CPU time in all. It ended with exit code 0, SIGNOFF PASS for mpd_core and SIGNOFF OPEN for mpd_tia with opamp_gain and saturation_margin open. Against the 7141 s (1 h 59 min) recorded here for the landed channel on this machine that is 4.6 % more, inside the 10 % allowed; against the 1 h 50 min (6600 s) that the landed channel took on 2 cores it is 13 % more, and this change was not run on 2 cores. Two earlier runs of the mode transients on this machine took 7470 s and 8037 s, so runs of the same benches differ by some 7 % here. The trim and drift decks now leave out the first Newton run of each operating point, which takes about a quarter off their 120 runs at tt, while the trim latch, slower with its inputs at vref, and the model bench's longer latch staircase add some back. The seven channel transients take about 3.5 minutes of CPU each at a 200 ns largest step; 500 ns and 1 us were tried and stopped at clock edges (doc/benches.rst). Spread over 2 cores that CPU time comes to about 62 minutes, inside the 2 hours that CI allows. The two drawn leaves came after that run. `.ci/run` on a fresh clone of commit 5217782, which adds them, and whose later commits change only documents, also ended with exit code 0, with SIGNOFF PASS for mpd_core, mpd_tgate and mpd_midrail and SIGNOFF OPEN for mpd_tia (56 of 58, the same two rows open); it took 29 min 14 s and 9235 s of CPU, but other simulations shared the machine for most of it, so those times are not CI's own. A last run on a fresh clone of commit 1e476f5, the same code, with the machine otherwise idle, ended the same way with exit code 0 in 25 min 49 s of wall time and 8119 s of CPU (8022 s user, 97 s system), 13.7 % over the landed 7141 s; the two leaf configurations and the tests of the leaf scripts take part of the growth over the 7473 s above, and runs here differ by some 7 %. The datasheet corrections of commit a75c20a change only documents, and the commits after them make the core's layout script stop with exit status 1 and its message, with the GDS unchanged. `.ci/run` on a fresh clone of commit 91fe9bf, which holds both, with shared/ beside it and an empty HOME, ran under `/usr/bin/time -v` with the machine otherwise idle and ended with exit code 0 in 24 min 4 s of wall time and 7609 s of CPU (7488 s user, 120 s system), with SIGNOFF PASS for mpd_core, mpd_tgate and mpd_midrail and SIGNOFF OPEN for mpd_tia (56 of 58, the same two rows open, 5 of 5 faults caught).
 
 ## Use
 
